@@ -7,9 +7,13 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all cosim sim test pytest signoff tables lint synth clean
+.PHONY: all deps cosim sim test pytest signoff tables lint synth clean
 
 all: cosim
+
+# Python packages of the scripts and tests
+deps:
+	$(PYTHON) -m pip install -q numpy pytest
 
 # d_cosim library of the logic
 cosim:
@@ -22,7 +26,7 @@ sim: cosim
 # Project tests, then the whole sign-off on every configuration
 test: pytest signoff
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: cosim
@@ -32,7 +36,7 @@ signoff: cosim
 	done
 
 # Sizing tables
-tables:
+tables: deps
 	$(PYTHON) sizing/make_tables.py --jobs 2
 
 lint:

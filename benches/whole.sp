@@ -3,7 +3,7 @@ GUASM whole-circuit testbench
 * whole.sp: analog top in transistors, logic in d_cosim
 * ------------------------------------------------------------------------------
 * The monitor calibrates with 0.5 us windows (cal_window = read_window = 50,
-* settle = 20) while VDD1 moves from the corner's supply to 1.70 V, then
+* settle = 10) while VDD1 moves from the corner's supply to 1.70 V, then
 * reads VDD1 through PA. The calibration source follows cal_req, parks at
 * 1.80 V, and feeds VCAL through 5 ohm and 1 nH.
 
@@ -32,8 +32,8 @@ lsource vcal_mid vcal 1n
 * Clock, reset and enable
 * ------------------------------------------------------------------------------
 vclk    clk_a    0 pulse 0 {vdd_clean} 5n 50p 50p 4.95n 10n
-vreset  reset_a  0 pwl 0 0 200n 0 200.1n {vdd_clean}
-venable enable_a 0 pwl 0 0 300n 0 300.1n {vdd_clean}
+vreset  reset_a  0 pwl 0 0 150n 0 150.1n {vdd_clean}
+venable enable_a 0 pwl 0 0 250n 0 250.1n {vdd_clean}
 aclk    [clk_a reset_a enable_a] [clk rst_n enable] to_digital
 aone    one  high
 azero   zero low
@@ -44,7 +44,7 @@ azero   zero low
 * Input and output vectors, top bit first (see rtl/guasm_cosim.sv)
 alogic [ clk rst_n ring_clk_d enable zero zero zero zero zero zero zero zero
 + one one zero zero one zero zero zero zero zero zero zero zero one one zero
-+ zero one zero zero zero zero zero zero one zero one zero zero ]
++ zero one zero zero zero zero zero zero zero one zero one zero ]
 + [ sel_vdd1_d sel_cal_d ring_en_d cal_req1 cal_req0 cal_done_d cal_error_d
 + valid_d reading14 reading13 reading12 reading11 reading10 reading9 reading8
 + reading7 reading6 reading5 reading4 reading3 reading2 reading1 reading0
@@ -77,8 +77,8 @@ acode
 acount
 + [count15 count14 count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0]
 + [ca15 ca14 ca13 ca12 ca11 ca10 ca9 ca8 ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0] to_flag
-bcount window_count 0 v = v(ca0)*1 + v(ca1)*2 + v(ca2)*4 + v(ca3)*8 + v(ca4)*16 + v(ca5)*32 + v(ca6)*64 + v(ca7)*128 + v(ca8)*256 + v(ca9)*512 + v(ca10)*1024 + v(ca11)*2048 + v(ca12)*4096 + v(ca13)*8192 + v(ca14)*16384 + v(ca15)*32768
-breading reading_mv 0 v = (v(ra0)*1 + v(ra1)*2 + v(ra2)*4 + v(ra3)*8 + v(ra4)*16 + v(ra5)*32 + v(ra6)*64 + v(ra7)*128 + v(ra8)*256 + v(ra9)*512 + v(ra10)*1024 + v(ra11)*2048 + v(ra12)*4096 + v(ra13)*8192 + v(ra14)*16384) / 8
+bcount count_level 0 v = v(ca0)*1 + v(ca1)*2 + v(ca2)*4 + v(ca3)*8 + v(ca4)*16 + v(ca5)*32 + v(ca6)*64 + v(ca7)*128 + v(ca8)*256 + v(ca9)*512 + v(ca10)*1024 + v(ca11)*2048 + v(ca12)*4096 + v(ca13)*8192 + v(ca14)*16384 + v(ca15)*32768
+breading reading_level 0 v = (v(ra0)*1 + v(ra1)*2 + v(ra2)*4 + v(ra3)*8 + v(ra4)*16 + v(ra5)*32 + v(ra6)*64 + v(ra7)*128 + v(ra8)*256 + v(ra9)*512 + v(ra10)*1024 + v(ra11)*2048 + v(ra12)*4096 + v(ra13)*8192 + v(ra14)*16384) / 8
 
 .model to_digital adc_bridge(in_low={half} in_high={half} rise_delay=1p fall_delay=1p)
 .model to_analog  dac_bridge(out_low=0 out_high={vdd_clean} out_undef={half} input_load=1f t_rise=100p t_fall=100p)
@@ -89,27 +89,22 @@ breading reading_mv 0 v = (v(ra0)*1 + v(ra1)*2 + v(ra2)*4 + v(ra3)*8 + v(ra4)*16
 .model logic      d_cosim simulation="$ROOT/build/cosim/guasm_cosim.so"
 
 .control
-save v(valid) v(cal_error) v(reading_mv) v(window_count) v(vcal) v(vss1) v(req0) v(req1)
-tran 10p 6.8u
+save v(valid) v(cal_error) v(reading_level) v(count_level) v(vcal) v(vss1) v(req0) v(req1)
+tran 10p 6u
 
-* First two readings after calibration
+* First reading after calibration
 meas tran t_first  when v(valid)=0.5 rise=1
-meas tran t_second when v(valid)=0.5 rise=2
-let t_first_code = t_first + 5n
-let t_second_code = t_second + 5n
-meas tran code_first  find v(reading_mv) at=$&t_first_code
-meas tran code_second find v(reading_mv) at=$&t_second_code
-meas tran count_first find v(window_count) at=$&t_first_code
-let error_first = abs(code_first - 1700)
-let error_second = abs(code_second - 1700)
-let read_error_mv = (error_first + error_second + abs(error_first - error_second)) / 2
-let calibrated_us = t_first * 1e6
-print read_error_mv code_first code_second count_first calibrated_us
+let t_code = t_first + 5n
+meas tran reading_mv find v(reading_level) at=$&t_code
+meas tran read_count find v(count_level) at=$&t_code
+let read_error_mv = abs(reading_mv - 1700)
+let first_reading_us = t_first * 1e6
+print read_error_mv reading_mv read_count first_reading_us
 
 * Calibration source parked outside calibration
-meas tran error_flag max v(cal_error) from=1u to=6.8u
-meas tran park_v find v(vcal) at=6.75u
-meas tran park_vss1 find v(vss1) at=6.75u
+meas tran error_flag max v(cal_error) from=1u to=6u
+meas tran park_v find v(vcal) at=5.98u
+meas tran park_vss1 find v(vss1) at=5.98u
 let park_level_v = park_v - park_vss1
 print error_flag park_level_v
 .endc

@@ -1,0 +1,170 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst: review findings and the runs that cover them
+.. ------------------------------------------------------------------------------
+
+===================
+GUASM design review
+===================
+
+The plan was reviewed before design by reviewers who had only the
+requirements and the plan, and then changed. A second review of the plan
+added three cases (R1 to R3). Each finding is listed below with its failing
+case, severity, fix and the test or run that covers it. Where that test comes
+with a part not yet built, the entry says so, and the part stands on the open
+list (signoff/pending).
+
+1. Findings
+===========
+
+The findings are listed in the order of the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The ring is slowest at ss, 1.62 V, -40 C. A centre of 380 MHz put that
+       corner near 205 MHz, below 220 MHz.
+     - Serious
+     - Centre set from the ring bench's own extremes, header drop included,
+       for equal margins. MIM loads and L = 0.4 um keep the spread near 2.5.
+     - ring_frequency at every corner, vdd 1.62 and 1.98 V, -40 and 105 C
+   * - DR2
+     - Calibration windows opened on a stopped ring, so calibration counts
+       missed the start-up and the synchroniser latency (55 to 110 mV at
+       0.5 us windows).
+     - Serious
+     - The ring runs without a stop through all three levels. Every count is
+       the difference of two synchronised samples. The first read window
+       after a header change is discarded.
+     - function_typical and function_corners (whole bench). calibration_time
+       and the logic bench check of C_k W_r / W_c come with the model and the
+       logic bench (not built yet).
+   * - DR3
+     - With the calibration source at 0 V during measurement, PB conducts
+       backwards and VR sits near 0.9 V.
+     - Serious
+     - cal_req 0 parks the source at 1.80 V. VCAL must stay 1.62 to 1.98 V
+       above VSS1 whenever VDD1 is up.
+     - Whole bench, which prints the parked level (park_level_v). The header
+       runs at the VCAL crossings come with the crossing runs (not run yet).
+   * - DR4
+     - A 100 mV droop from 1.62 V left the sensed range at ss_cold.
+     - Serious
+     - The step falls inside 1.62 to 1.98 V and touches the corner's supply.
+     - droop (model, not built yet)
+   * - DR5
+     - A carry registered between nibbles makes the Gray copy change several
+       bits at once.
+     - Serious
+     - The binary count is exact on every cycle, with carries precomputed one
+       count early.
+     - Logic bench (not built yet). The whole bench counts through the same
+       RTL.
+   * - DR6
+     - Gray bus skew of one ring period moved each sample by up to 0.7
+       period (4.2 mV at ff_hot).
+     - Serious
+     - Skew into the first synchroniser flops held within 0.2 ns by a
+       maximum and minimum delay on the crossing, budgeted at 0.3 mV.
+     - Gray skew row of the flow (not built yet)
+   * - DR7
+     - With the clean domain absent, up-shifters power up at random: both
+       headers on (about 0.9 mA), or the ring running while disabled.
+     - Serious
+     - Every up-shifter powers up off through a skew device gated by the
+       clean supply.
+     - powerup, powerup_cross and powerup_headers_off at every corner
+   * - DR8
+     - The slow library cannot meet 650 MHz, and an ss die cannot run its
+       ring that fast.
+     - Serious
+     - ring_clk is constrained at the ring's own maximum for each library,
+       with the shaper's worst duty in the waveform.
+     - Setup and hold rows of the flow (not built yet). The ring bench gives
+       the ss maximum (417 MHz at ss, 1.98 V, -40 C on the schematic).
+   * - DR9
+     - A header fault aimed at the 90-run mismatch row would add about 45
+       minutes to CI.
+     - Serious
+     - The header fault is aimed at dc_nominal, a typical-corner row.
+     - dc_nominal and the recorded CI time (the fault and the row come with
+       the model)
+   * - DR10
+     - The DC budget used the typical current, and left out the model fit.
+     - Serious
+     - Every term at its worst corner, the fit residual held to 0.02%, df/dV
+       of at least 300 MHz/V.
+     - dc_accuracy, dc_nominal and model_agreement (model, not built yet).
+       ring_dfdv holds df/dV on transistors now.
+   * - DR11
+     - Model agreement judged the model on its own training points.
+     - Serious
+     - Fit on a grid that leaves out 1.62, 1.80 and 1.98 V, and print the
+       largest held-out error at the read voltages.
+     - model_agreement and the model bench (not built yet)
+   * - DR12
+     - At 171 MHz/V one count at 4 us is 1.46 mV, so count dither alone
+       exceeds the noise limit.
+     - Minor
+     - df/dV of at least 300 MHz/V at every corner, with the dither stated
+       beside the noise row.
+     - ring_dfdv at every corner and condition of the ring bench
+   * - DR13
+     - The tap's high level is 2.08 V above vss at ff_hot, above what the
+       rest of the design respects.
+     - Minor
+     - The level shifter's input NMOS sit in the VSS1 well with sources at
+       VSS1.
+     - Ring and whole benches at ff_hot
+   * - DR14
+     - A dead ring during measurement wraps the reading to 3794 mV with
+       reading_valid strobing.
+     - Minor
+     - Readings clamp at zero, and a zero count sets cal_error.
+     - Logic bench with a stopped ring (not built yet)
+   * - DR15
+     - A stuck calibration source passes C1 < C2 < C3 with counts one apart.
+     - Minor
+     - Each step must be at least C_k/25.
+     - Logic bench with a stuck source (not built yet)
+   * - DR16
+     - At ff, 105 C with VDD1 at 1.62 V and VCAL at 1.98 V the off header can
+       conduct backwards and lower C3.
+     - Minor
+     - Measure it.
+     - Header bench at that crossing and its reverse, run once outside CI
+       (not run yet). The whole bench calibrates with VDD1 at the corner's
+       supply, so at ss_cold VCAL reaches 1.98 V against 1.62 V.
+   * - R1
+     - After calibrating with cal_window 800 and read_window 400, a change of
+       read_window to 50 read 1.70 V as 1.63 V, because 1/W_r sat in slopes
+       computed only at calibration.
+     - Serious
+     - read_window is latched at every window start. A change reruns the
+       slope divisions from the stored counts and withholds reading_valid
+       until they match.
+     - Logic bench, 400 to 50 without recalibration (not built yet)
+   * - R2
+     - No row limits the model's shape error, so a fit 0.5% off at 1.70 V can
+       hide 3.7 mV of curvature while dc_accuracy and model_agreement pass.
+     - Serious
+     - A project row at every corner: the model's frequency error against
+       held-out extracted runs, at all calibration and read voltages and in
+       both header modes, at most 0.02%.
+     - Model row (not built yet)
+   * - R3
+     - No bench moves VSS1 between calibration and reading, so an error from
+       ground shift is calibrated out.
+     - Serious
+     - Ring NMOS bodies at VSS1 in the isolated p-well. On the schematic the
+       ring moves by at most 0.002 mV between VSS1 at 0 and 100 mV. A model
+       row calibrates at one VSS1 and reads at the other.
+     - vss1_shift (ring bench, every corner and condition, at most 0.95 mV,
+       the margin left in the DC budget). The model row comes with the model
+       (not built yet).
