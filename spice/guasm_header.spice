@@ -17,7 +17,8 @@ xmndb  gate_b  on_b  vss1  vss1  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.1
 * header from vdd1
 * Eight 8 um fingers give about 15 mV at 210 uA (ff, 1.98 V, 105 C) and
 * keep the pair within 0.1 mV at 3 sigma. L=0.25 cuts the off-leakage at ff
-* 105 C from about 110 nA/um at L=0.15 to about 13 pA/um.
+* 105 C from about 110 nA/um at L=0.15 to about 13 pA/um (at 0.9 V,
+* gmid_pfet_01v8.csv gives 14 nA/um at L=0.15 and under 1 pA/um at L=0.5).
 xpa1   vr      gate_a vdd1  vdd1  sky130_fd_pr__pfet_01v8  w=8     l=0.25  ad=2.32   as=2.32   pd=16.58 ps=16.58  $ one of eight, see above
 xpa2   vr      gate_a vdd1  vdd1  sky130_fd_pr__pfet_01v8  w=8     l=0.25  ad=2.32   as=2.32   pd=16.58 ps=16.58  $ finger of xpa, see above
 xpa3   vr      gate_a vdd1  vdd1  sky130_fd_pr__pfet_01v8  w=8     l=0.25  ad=2.32   as=2.32   pd=16.58 ps=16.58  $ finger of xpa, see above

@@ -13,6 +13,7 @@ xenable ring_en enable enableb vr vss1 vdd vss guasm_upshift
 * L = 0.4 um sets the centre near 385 MHz with a small MIM load and keeps the
 * slow-to-fast spread at 2.55 (ring bench sweep). At L = 0.15 um the MIM
 * corner pushed the spread past the 2.95 that 220 to 650 MHz allows.
+* gmid_nfet_01v8.csv brackets this length between its 0.15 and 0.5 um rows.
 * Every NMOS body is VSS1, in the isolated p-well.
 xnandp1 n1 enable vr vr   sky130_fd_pr__pfet_01v8 w=1.68 l=0.4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ same as an inverter PMOS
 xnandp2 n1 n5     vr vr   sky130_fd_pr__pfet_01v8 w=1.68 l=0.4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ same as an inverter PMOS
@@ -64,6 +65,6 @@ xn y a vn vn sky130_fd_pr__nfet_01v8 w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.26 ps
 .ends guasm_ring_inverter
 
 .subckt guasm_ring_tap a y vp vn
-xp y a vp vp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter, light load on the ring
+xp y a vp vp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, 75 ps into 5 fF at ss 1.62 V -40 C (delay_inv.csv)
 xn y a vn vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 .ends guasm_ring_tap

@@ -6,7 +6,7 @@
 
 * input complement
 xmpi  inb   in    vdd    vdd    sky130_fd_pr__pfet_01v8  w=0.84  l=0.25   ad=0.2436  as=0.2436  pd=2.26  ps=2.26   $ L=0.25 keeps off-leakage in pA at ff 105 C
-xmni  inb   in    vss    vss    sky130_fd_pr__nfet_01v8  w=0.42  l=0.15   ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ minimum, drives one gate
+xmni  inb   in    vss    vss    sky130_fd_pr__nfet_01v8  w=0.42  l=0.15   ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ minimum, drives one gate (delay_inv.csv: 75 ps into 5 fF at ss 1.62 V -40 C)
 
 * input pair
 xmn1  outb  in    vss1   vss1   sky130_fd_pr__nfet_01v8  w=1.00  l=0.15   ad=0.29    as=0.29    pd=2.58  ps=2.58   $ overrides xmp1 with 1.61 V of drive

@@ -16,7 +16,7 @@ import noise_post  # noqa: E402
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "noise_post.py"
 CASES = Path(__file__).resolve().parent / "cases" / "noise"
 
-# Hand value for the figures in cases/noise/good.log: per transition
+# Hand value for the figures in cases/noise/good.txt: per transition
 # 1 mV / 1e10 V/s = 0.1 ps, both edges, 5 stages, so a period varies by
 # 10 * (0.1 ps)^2. Over 4 us at 400 MHz (1600 periods) the window jitter is
 # sqrt(1600 * 10) * 0.1 ps = 12.65 ps, the count error 400e6 * 12.65 ps =
@@ -30,7 +30,7 @@ def run(folder):
 
 
 def test_known_answer(tmp_path):
-    (tmp_path / "run.log").write_text((CASES / "good.log").read_text())
+    (tmp_path / "run.log").write_text((CASES / "good.txt").read_text())
     done = run(tmp_path)
     assert done.returncode == 0, done.stderr
     value = float(done.stdout.split("vn_mv_rms =")[1].split()[0])
@@ -54,7 +54,7 @@ def test_unequal_edges_in_both_orders():
 
 
 def test_swapped_fall_sign_fails():
-    text = (CASES / "good.log").read_text().replace("-1e10", "1e10")
+    text = (CASES / "good.txt").read_text().replace("-1e10", "1e10")
     with pytest.raises(ValueError, match="falling"):
         noise_post.read_figures(text)
 
@@ -65,7 +65,7 @@ def test_missing_log_fails(tmp_path):
     assert "missing" in done.stderr
 
 
-@pytest.mark.parametrize("case", ["missing.log", "garbled.log"])
+@pytest.mark.parametrize("case", ["missing.txt", "garbled.txt"])
 def test_bad_input_fails(tmp_path, case):
     (tmp_path / "run.log").write_text((CASES / case).read_text())
     done = run(tmp_path)
