@@ -64,8 +64,9 @@ The findings are listed in the order of the review.
      - Serious
      - The binary count is exact on every cycle, with carries precomputed one
        count early.
-     - Logic bench (not built yet). The whole bench counts through the same
-       RTL.
+     - RTL testbench (tb/guasm_rtl_tb.sv, run by pytest) checks one Gray bit
+       and an exact binary count on every ring edge. The logic bench around
+       the model is not built yet.
    * - DR6
      - Gray bus skew of one ring period moved each sample by up to 0.7
        period (4.2 mV at ff_hot).
@@ -127,12 +128,14 @@ The findings are listed in the order of the review.
        reading_valid strobing.
      - Minor
      - Readings clamp at zero, and a zero count sets cal_error.
-     - Logic bench with a stopped ring (not built yet)
+     - RTL testbench with a stopped ring, before and during measurement. The
+       logic bench around the model is not built yet.
    * - DR15
      - A stuck calibration source passes C1 < C2 < C3 with counts one apart.
      - Minor
      - Each step must be at least C_k/25.
-     - Logic bench with a stuck source (not built yet)
+     - RTL testbench with a stuck source. The logic bench around the model is
+       not built yet.
    * - DR16
      - At ff, 105 C with VDD1 at 1.62 V and VCAL at 1.98 V the off header can
        conduct backwards and lower C3.
@@ -149,7 +152,8 @@ The findings are listed in the order of the review.
      - read_window is latched at every window start. A change reruns the
        slope divisions from the stored counts and withholds reading_valid
        until they match.
-     - Logic bench, 400 to 50 without recalibration (not built yet)
+     - RTL testbench, 400 to 50 and 25 cycles without recalibration. The
+       logic bench around the model is not built yet.
    * - R2
      - No row limits the model's shape error, so a fit 0.5% off at 1.70 V can
        hide 3.7 mV of curvature while dc_accuracy and model_agreement pass.

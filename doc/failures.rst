@@ -72,3 +72,15 @@ the calibration time budget allows 0.6 us.
 *Fix.* The testbench runs to 6 us with settle shortened to 10 cycles, which
 the calibration source's 20 ns edges allow. The divider time is recorded
 against the calibration_time budget, which the model row will judge.
+
+6. Wrong reading after a ring restart
+=====================================
+
+In the RTL testbench a ring that stopped during measurement and then started
+again gave one reading of 1287.5 mV with reading_valid and no cal_error at
+1.70 V, because the window in which it restarted held only part of the
+cycles.
+
+*Fix.* The sequencer drops the window that follows a zero count, as it does
+the first window after a header change. The testbench now requires the first
+reading after a restart to be right.

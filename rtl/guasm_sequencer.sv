@@ -245,10 +245,12 @@ module guasm_sequencer (
           default: cal_count_3 <= window_count;
         endcase
 
+      // A window that follows a zero count is dropped too, because the ring
+      // may have restarted part way through it.
       if (state == READ_SETTLE)
         discard <= 1'b1;
       else if (window_done)
-        discard <= 1'b0;
+        discard <= state == READ && window_count == 16'd0;
 
       if (state_next == IDLE || state_next == CLEAR) begin
         cal_done  <= 1'b0;

@@ -51,6 +51,7 @@ cw_n4      n4      vss1 0.6f
 cw_n5      n5      vss1 0.6f
 cw_nm      nm      vss1 0.1f
 cw_enable  enable  vss1 1.0f
+cw_enableb enableb vss1 0.3f
 cw_spare1  spare1  vss1 0.2f
 cw_spare2  spare2  vss1 0.2f
 cw_spare3  spare3  vss1 0.2f

@@ -1,0 +1,297 @@
+// ============================================================================
+//  guasm_rtl_tb.sv
+//  Logic testbench with a behavioural ring
+// ============================================================================
+
+// The ring frequency is piecewise linear in the selected supply (330, 420 and
+// 510 MHz at 1.62, 1.80 and 1.98 V). The bench around the real-number model
+// is separate and judged by sign-off.
+
+`timescale 1ps/1fs
+module guasm_rtl_tb;
+  logic clk = 0, rst_n = 0, ring_clk = 0, enable = 0, recalibrate = 0;
+  logic [12:0] cal_window = 800, read_window = 400;
+  logic [9:0]  settle = 100;
+  logic sel_vdd1, sel_cal, ring_en, cal_done, cal_error, reading_valid;
+  logic [1:0] cal_req;
+  logic [14:0] reading;
+  logic [15:0] count;
+
+  guasm_logic dut (.*);
+
+  // ring model: MHz at 1.62, 1.80, 1.98 V, piecewise linear, extended
+  real f_lo = 330, f_mid = 420, f_hi = 510;
+  real vdd1 = 1.70;
+  real f_override = 0;      // >0: ring frequency in PA mode
+  int  dead = 0, stuck = 0;
+  int  errors = 0;
+
+  function real ring_mhz(real v);
+    real f;
+    if (v < 1.80) f = f_mid + (v - 1.80) / 0.18 * (f_mid - f_lo);
+    else          f = f_mid + (v - 1.80) / 0.18 * (f_hi - f_mid);
+    return f;
+  endfunction
+
+  function automatic int popcount(input logic [15:0] x);
+    int k; popcount = 0;
+    for (k = 0; k < 16; k++) popcount += x[k];
+  endfunction
+
+  function real supply();
+    if (sel_vdd1) return vdd1;
+    if (stuck) return 1.80;
+    case (cal_req)
+      2'd1: return 1.62;
+      2'd3: return 1.98;
+      default: return 1.80;
+    endcase
+  endfunction
+
+  real f_now;
+  always #5000 clk = ~clk;
+
+  initial begin : ring
+    real half;
+    forever begin
+      if (ring_en && !dead) begin
+        f_now = (sel_vdd1 && f_override > 0) ? f_override : ring_mhz(supply());
+        half = 1.0e6 / (2.0 * f_now);
+        #(half) ring_clk = ~ring_clk;
+      end else begin
+        ring_clk = 0;
+        @(ring_en or dead);
+      end
+    end
+  end
+
+  // Gray copy moves exactly one bit per ring edge, binary counts every edge
+  int ring_edges = 0, gray_bad = 0, binary_bad = 0;
+  logic [15:0] gray_before;
+  logic [15:0] expected_binary = 0;
+  always @(posedge dut.counter_clear) expected_binary = 0;
+  always @(posedge ring_clk) begin
+    gray_before = dut.ring_gray;
+    #1;
+    if (!dut.counter_clear) begin
+      ring_edges++;
+      expected_binary++;
+      if (popcount(gray_before ^ dut.ring_gray) != 1) gray_bad++;
+      if (dut.ring_counter.binary !== expected_binary) binary_bad++;
+      if (dut.ring_gray !== ((expected_binary - 16'd1) ^ ((expected_binary - 16'd1) >> 1))) binary_bad++;
+    end
+  end
+
+  // Header rules
+  logic last_vdd1 = 0, last_cal = 0;
+  int header_bad = 0;
+  logic last_enable = 0;
+  always @(posedge clk) begin
+    #1;
+    if (sel_vdd1 && sel_cal) begin header_bad++; $display("%t both on", $time); end
+    if ((last_cal && sel_vdd1) || (last_vdd1 && sel_cal)) begin header_bad++; $display("%t direct swap", $time); end
+    if (ring_en && !(sel_vdd1 || sel_cal)) begin header_bad++; $display("%t ring without header", $time); end
+    if (sel_vdd1 && cal_req != 0) begin header_bad++; $display("%t cal_req in measurement", $time); end
+    if (!enable && !last_enable && (sel_vdd1 || sel_cal || ring_en || cal_req != 0)) begin header_bad++; $display("%t on while disabled", $time); end
+    last_vdd1 = sel_vdd1; last_cal = sel_cal; last_enable = enable;
+  end
+
+  // Reading capture
+  int n_readings = 0, n_windows = 0, formula_bad = 0;
+  real worst_formula = 0;
+  real last_mv;
+  always @(posedge clk) if (dut.window_done && dut.measuring) n_windows++;
+  always @(posedge clk) begin
+    if (reading_valid) begin
+      real c1, c2, c3, n, wc, wr, nn, v, lsb, err;
+      c1 = dut.cal_count_1; c2 = dut.cal_count_2; c3 = dut.cal_count_3;
+      wc = dut.cal_length; wr = dut.count_length; n = count;
+      nn = n * wc / wr;
+      if (nn < c2) v = 1620 + (nn - c1) * 180 / (c2 - c1);
+      else         v = 1800 + (nn - c2) * 180 / (c3 - c2);
+      lsb = v * 8;
+      if (lsb < 0) lsb = 0;
+      if (lsb > 32767) lsb = 32767;
+      err = reading - lsb; if (err < 0) err = -err;
+      if (err > worst_formula) worst_formula = err;
+      if (err > 2.0) formula_bad++;
+      n_readings++;
+      last_mv = reading / 8.0;
+    end
+  end
+
+  task automatic start_up();
+    rst_n = 0; enable = 0; recalibrate = 0;
+    repeat (5) @(posedge clk);
+    @(negedge clk); rst_n = 1;
+    repeat (3) @(posedge clk);
+    @(negedge clk); enable = 1;
+  endtask
+
+  task automatic wait_cal(input int limit);
+    int i;
+    for (i = 0; i < limit; i++) begin
+      @(posedge clk);
+      if (cal_done || cal_error) break;
+    end
+  endtask
+
+  task automatic wait_readings(input int k, input int limit);
+    int start, i;
+    start = n_readings;
+    for (i = 0; i < limit && n_readings < start + k; i++) @(posedge clk);
+  endtask
+
+  task automatic check(input bit ok, input string what);
+    if (ok) $display("PASS  %s", what);
+    else begin $display("FAIL  %s", what); errors++; end
+  endtask
+
+  real count_mv;
+  int r0, w0, cal_cycles;
+  initial begin
+    // ---- normal calibration and a reading at 1.70 V
+    start_up();
+    cal_cycles = 0;
+    while (!cal_done && !cal_error && cal_cycles < 20000) begin @(posedge clk); cal_cycles++; end
+    $display("calibration took %0d cycles, C = %0d %0d %0d", cal_cycles, dut.cal_count_1, dut.cal_count_2, dut.cal_count_3);
+    check(cal_done && !cal_error, "calibration completes");
+    wait_readings(4, 20000);
+    count_mv = 180.0 / ((dut.cal_count_2 - dut.cal_count_1) * 400.0 / 800.0);
+    $display("reading %0d (%.3f mV), one count %.3f mV", reading, reading / 8.0, count_mv);
+    check(n_readings >= 4, "readings arrive");
+    check((reading / 8.0 - 1700.0) <= count_mv && (1700.0 - reading / 8.0) <= count_mv, "1.70 V within one count");
+
+    // ---- one strobe a read window
+    r0 = n_readings; w0 = n_windows;
+    repeat (400 * 10) @(posedge clk);
+    $display("windows %0d readings %0d", n_windows - w0, n_readings - r0);
+    check(n_windows - w0 >= 9 && (n_readings - r0) == (n_windows - w0), "one reading per read window");
+
+    // ---- other supply values
+    vdd1 = 1.95; wait_readings(3, 20000);
+    $display("1.95 V -> %.3f mV", reading / 8.0);
+    check((reading / 8.0 - 1950.0) <= count_mv && (1950.0 - reading / 8.0) <= count_mv, "1.95 V within one count");
+    vdd1 = 1.62; wait_readings(3, 20000);
+    $display("1.62 V -> %.3f mV", reading / 8.0);
+    check((reading / 8.0 - 1620.0) <= count_mv && (1620.0 - reading / 8.0) <= count_mv, "1.62 V within one count");
+    vdd1 = 1.5; wait_readings(3, 20000);
+    $display("1.50 V -> %.3f mV", reading / 8.0);
+    check((reading / 8.0 - 1500.0) <= count_mv && (1500.0 - reading / 8.0) <= count_mv, "1.50 V extends lower segment");
+
+    // ---- read window 400 -> 50 without recalibration
+    vdd1 = 1.70;
+    wait_readings(2, 20000);
+    r0 = n_readings; w0 = n_windows;
+    @(negedge clk); read_window = 50;
+    wait_readings(20, 40000);
+    count_mv = 180.0 / ((dut.cal_count_2 - dut.cal_count_1) * 50.0 / 800.0);
+    $display("after change: windows %0d readings %0d, reading %.3f mV, one count %.3f mV, count_length %0d",
+             n_windows - w0, n_readings - r0, reading / 8.0, count_mv, dut.count_length);
+    check(dut.count_length == 50 && (reading / 8.0 - 1700.0) <= count_mv && (1700.0 - reading / 8.0) <= count_mv,
+          "read window 50 reading within one count");
+    check(cal_done && !cal_error, "no recalibration needed");
+    r0 = n_readings; w0 = n_windows;
+    repeat (50 * 20) @(posedge clk);
+    check((n_readings - r0) == (n_windows - w0) && n_windows - w0 >= 19, "one reading per 50-cycle window");
+    @(negedge clk); read_window = 25;
+    wait_readings(10, 40000);
+    r0 = n_readings; w0 = n_windows;
+    repeat (25 * 40) @(posedge clk);
+    $display("25-cycle windows %0d readings %0d, reading %.3f mV", n_windows - w0, n_readings - r0, reading / 8.0);
+    check((n_readings - r0) == (n_windows - w0) && n_windows - w0 >= 39, "keeps up with 25-cycle window");
+    @(negedge clk); read_window = 400;
+    wait_readings(3, 40000);
+
+    // ---- recalibrate, then enable low
+    @(negedge clk); recalibrate = 1; @(negedge clk); recalibrate = 0;
+    repeat (3) @(posedge clk);
+    check(!cal_done && !sel_vdd1, "recalibrate restarts calibration");
+    wait_cal(20000);
+    check(cal_done && !cal_error, "recalibration completes");
+    wait_readings(2, 20000);
+    check((reading / 8.0 - 1700.0) <= 0.6 && (1700.0 - reading / 8.0) <= 0.6, "reading after recalibration");
+    @(negedge clk); enable = 0;
+    repeat (3) @(posedge clk);
+    check(!sel_vdd1 && !sel_cal && !ring_en && cal_req == 0 && !cal_done, "enable low returns to idle");
+
+    // ---- nonlinear ring: readings at calibration points stay exact
+    f_lo = 300; f_mid = 420; f_hi = 480;
+    vdd1 = 1.90;
+    @(negedge clk); enable = 1;
+    wait_cal(20000);
+    wait_readings(3, 20000);
+    count_mv = 180.0 / ((dut.cal_count_3 - dut.cal_count_2) * 400.0 / 800.0);
+    $display("unequal segments: 1.90 V -> %.3f mV", reading / 8.0);
+    check((reading / 8.0 - 1900.0) <= count_mv && (1900.0 - reading / 8.0) <= count_mv, "upper segment, unequal slopes");
+    vdd1 = 1.65;
+    wait_readings(3, 20000);
+    count_mv = 180.0 / ((dut.cal_count_2 - dut.cal_count_1) * 400.0 / 800.0);
+    $display("unequal segments: 1.65 V -> %.3f mV", reading / 8.0);
+    check((reading / 8.0 - 1650.0) <= count_mv && (1650.0 - reading / 8.0) <= count_mv, "lower segment, unequal slopes");
+    @(negedge clk); enable = 0; repeat (3) @(posedge clk);
+
+    // ---- clamp at zero and saturation
+    f_lo = 400; f_mid = 417; f_hi = 435;
+    @(negedge clk); enable = 1;
+    wait_cal(20000);
+    check(cal_done && !cal_error, "steep calibration accepted");
+    f_override = 150;
+    wait_readings(3, 20000);
+    $display("slow ring -> reading %0d", reading);
+    check(reading == 0, "clamped at zero");
+    f_override = 650;
+    wait_readings(3, 20000);
+    $display("fast ring -> reading %0d", reading);
+    check(reading == 15'h7FFF, "saturated at full scale");
+    f_override = 0;
+    @(negedge clk); enable = 0; repeat (3) @(posedge clk);
+
+    // ---- stuck source
+    f_lo = 330; f_mid = 420; f_hi = 510;
+    stuck = 1;
+    r0 = n_readings;
+    @(negedge clk); enable = 1;
+    wait_cal(20000);
+    repeat (2000) @(posedge clk);
+    check(cal_error && !cal_done && n_readings == r0 && !ring_en, "stuck source gives cal_error");
+    @(negedge clk); enable = 0; repeat (3) @(posedge clk);
+    stuck = 0;
+
+    // ---- stopped ring
+    dead = 1;
+    @(negedge clk); enable = 1;
+    wait_cal(20000);
+    repeat (2000) @(posedge clk);
+    check(cal_error && !cal_done && n_readings == r0, "stopped ring gives cal_error");
+    @(negedge clk); enable = 0; repeat (3) @(posedge clk);
+    dead = 0;
+
+    // ---- ring stops during measurement
+    vdd1 = 1.70;
+    @(negedge clk); enable = 1;
+    wait_cal(20000);
+    wait_readings(2, 20000);
+    dead = 1;
+    repeat (3000) @(posedge clk);
+    r0 = n_readings;
+    repeat (2000) @(posedge clk);
+    check(cal_error && n_readings == r0, "zero read count gives cal_error and no reading");
+    dead = 0;
+    wait_readings(1, 20000);
+    $display("first reading after restart %.3f mV, cal_error %0d", reading / 8.0, cal_error);
+    check(!cal_error && (reading / 8.0 - 1700.0) <= 0.6 && (1700.0 - reading / 8.0) <= 0.6, "first reading after a restart is whole");
+    wait_readings(2, 20000);
+    $display("then %.3f mV, cal_error %0d", reading / 8.0, cal_error);
+    check(!cal_error && (reading / 8.0 - 1700.0) <= 0.6 && (1700.0 - reading / 8.0) <= 0.6, "readings resume with the ring");
+    @(negedge clk); enable = 0; repeat (3) @(posedge clk);
+
+    $display("ring edges %0d, gray errors %0d, binary errors %0d", ring_edges, gray_bad, binary_bad);
+    check(gray_bad == 0 && binary_bad == 0 && ring_edges > 10000, "Gray one bit per edge, binary exact");
+    check(header_bad == 0, "header and source rules");
+    $display("readings %0d, worst error against formula %.2f LSB, over 2 LSB %0d", n_readings, worst_formula, formula_bad);
+    check(formula_bad == 0, "fixed-point error within 2 LSB");
+    $display("%s: %0d failures", errors == 0 ? "ALL PASS" : "FAILED", errors);
+    $finish;
+  end
+endmodule

@@ -95,6 +95,7 @@ ngspice run) in the run of section 1.
 | spice/ | One analog block a file |
 | rtl/ | The logic and its d_cosim wrapper |
 | benches/ | ngspice testbenches and the noise post script |
+| tb/ | Logic testbench with a behavioural ring |
 | sizing/ | gm/ID and delay tables made in ngspice, with their generator |
 | signoff/ | Configuration, the locked limits copy and the open list |
 | tests/ | pytest for the project's own measurement code, and its cases |
