@@ -167,7 +167,8 @@ The findings are listed in the order of the review.
        ground shift is calibrated out.
      - Serious
      - Ring NMOS bodies at VSS1 in the isolated p-well. On the schematic the
-       ring moves by at most 0.002 mV between VSS1 at 0 and 100 mV. A model
+       ring moves by at most 0.004 mV between VSS1 at 0 and 100 mV, which is
+       the resolution of the ring bench. A model
        row calibrates at one VSS1 and reads at the other.
      - vss1_shift (ring bench, every corner and condition, at most 0.95 mV,
        the margin left in the DC budget). The model row comes with the model

@@ -26,8 +26,9 @@ Solid-State Circuits, vol. 42, no. 4, April 2007.
 
 ## 1. Results
 
-The table below is the specification table of one whole `signoff run
-signoff/guasm.toml` (SIGNOFF OPEN, 2026-12-23, 8 cores). Every figure comes
+The table below is the specification table of the `signoff run
+signoff/guasm.toml` made by `.ci/run` on a clean clone (SIGNOFF OPEN,
+2026-12-23, 8 cores). Every figure comes
 from the schematic: the analog top in transistors on the SKY130 models with
 junction areas and estimated wire loads, and for the whole-circuit rows the
 logic in d_cosim through Verilator. No layout is drawn yet, so no figure
@@ -42,11 +43,11 @@ comes from an extracted layout, and no model figure exists yet.
 | active_current: from VDD1, tt, 1.80 V | at most 150 uA | 84.1 uA | tt | schematic |
 | disabled_current: from VDD1, ff, 1.98 V, 105 C | at most 2 uA | 0.0004 uA | ff_hot | schematic |
 | startup: enable to first full-swing shaper edge | at most 20 ns | 3.01 ns | ss_cold | schematic (the row asks for extracted) |
-| powerup: VDD1 current with the clean domain at 0 V | at most 2 uA | 0.27 uA | tt | schematic |
+| powerup: VDD1 current with the clean domain at 0 V | at most 2 uA | 0.26 uA | tt | schematic |
 | powerup_cross: VCAL current with both rails up | at most 0.1 uA | 0.0062 uA | ff_hot | schematic |
 | powerup_headers_off: largest Vsg of PA and PB | at most 0.3 V | 0.040 V | ss_cold | schematic |
 | ring_dfdv: df/dV of the ring | at least 300 MHz/V | 305 MHz/V | ss_cold, 105 C, 1.98 V | schematic |
-| vss1_shift: VSS1 at 0 against 100 mV, as a reading shift | at most 0.95 mV | 0.0039 mV | tt, -40 C, 1.98 V | schematic |
+| vss1_shift: VSS1 at 0 against 100 mV, as a reading shift | at most 0.95 mV | 0.0018 mV | tt, -40 C, 1.62 V | schematic |
 | dc_accuracy, droop, calibration_time, model_agreement | see the limits file | not measured | | model not built yet |
 | logic_bench, reset_test, slack and routing rows | see the limits file | not measured | | not built yet |
 
@@ -78,15 +79,18 @@ sizing tables, and `bash .ci/run` is the CI job.
 ## 4. Run times
 
 The times below were measured on this machine (8 cores, one thread for each
-ngspice run) in the run of section 1.
+ngspice run) in the CI run of section 1, except the one run alone.
 
 | Run | Time |
 | --- | --- |
-| Whole circuit, tt (6 us transient) | 9.1 min |
-| Whole circuit, ss_cold | 8.8 min |
-| Whole circuit, ff_hot | 9.6 min |
+| Whole circuit, tt (6 us transient) | 9.4 min |
+| Whole circuit, ss_cold | 9.2 min |
+| Whole circuit, ff_hot | 9.7 min |
 | Whole circuit, ff_hot, run alone | 8.9 min |
-| Whole `signoff run`, no planted faults yet | 9.6 min |
+| Whole `.ci/run`, with `signoff run` and no planted faults yet | 10.0 min (47 min of CPU) |
+
+The job was not timed on 2 cores. Its 47 minutes of CPU time put it near
+25 minutes there.
 
 ## 5. Repository
 
