@@ -3,24 +3,33 @@
 # ------------------------------------------------------------------------------
 
 PYTHON  ?= python3
+PYEXE   ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all deps cosim sim test pytest signoff tables lint synth clean
+.PHONY: all deps cosim gds plot sim test pytest signoff tables crossings lint synth clean
 
-all: cosim
+all: cosim gds
 
 # Python packages of the scripts and tests
 deps:
-	$(PYTHON) -m pip install -q numpy pytest
+	$(PYTHON) -m pip install -q numpy pytest gdstk
 
 # d_cosim library of the logic
 cosim:
 	$(MAKE) -C rtl cosim
 
+# Drawn core
+gds: deps
+	$(PYTHON) layout/guasm_core.py build/gds/guasm_core.gds
+
+# Layout picture for the documents
+plot: gds
+	$(PYEXE) layout/plot_layout.py build/gds/guasm_core.gds doc/guasm_core_layout.png
+
 # Whole circuit at one corner
-sim: cosim
+sim: cosim gds
 	signoff sim signoff/guasm.toml whole --corner $(CORNER)
 
 # Project tests, then the whole sign-off on every configuration
@@ -29,11 +38,18 @@ test: pytest signoff
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim gds
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# Short benches at the crossing corners, outside CI
+CROSSINGS := benches/crossings/guasm_crossings.toml
+
+crossings:
+	signoff sim $(CROSSINGS) ring duty active disabled startup powerup header_offset -j 3 --out build/signoff/crossings
+	signoff sim $(CROSSINGS) header_reverse --corner ff_hot_vss1_100 -j 1 --out build/signoff/crossings_reverse
 
 # Sizing tables
 tables: deps

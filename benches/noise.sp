@@ -3,12 +3,16 @@ GUASM ring stage noise testbench
 * noise.sp: ring stage noise at its trip point, edge rates, df/dV
 * ------------------------------------------------------------------------------
 * One ring inverter is held at its trip point behind PA, loaded as in the
-* ring (next stage, MIM load, tap inverter and wire). Its output noise,
-* the ring's edge rates at that level and its df/dV are printed for
-* benches/noise_post.py, which turns them into a reading noise.
+* ring (next stage, MIM load, tap inverter and wire). Its output noise, the
+* ring's edge rates at that level and its df/dV are printed for
+* benches/noise_post.py, which turns them into a reading noise. The held
+* stage is the schematic's, because no stage of the drawn ring can be held.
 
 .include ../spice/guasm_core.spice
-.include ../spice/guasm_afe.spice
+.include ../spice/guasm_shaper.spice
+.include ../spice/guasm_header.spice
+.include ../spice/guasm_upshift.spice
+.include ../spice/guasm_ring.spice
 
 .param vdd_clean = 1.8
 .param vss1      = 0
@@ -30,8 +34,10 @@ voff   off 0 0
 ven    ring_en 0 pwl 0 0 2n 0 2.1n {vdd_clean}
 
 * Running rings for edge rate and df/dV
-xmain  vdd1  vcal vss1 vdd vss sel off ring_en clk_main guasm_afe
-xstep  vdd1s vcal vss1 vdd vss sel off ring_en clk_step guasm_afe
+xmain  vdd1  vcal vss1 vdd vss sel off ring_en lvl_main guasm_core
+xstep  vdd1s vcal vss1 vdd vss sel off ring_en lvl_step guasm_core
+xsmain lvl_main clk_main vdd vss guasm_shaper
+xsstep lvl_step clk_step vdd vss guasm_shaper
 xlmain clk_main vss vss vdd vdd load_main sky130_fd_sc_hd__clkbuf_1
 xlstep clk_step vss vss vdd vdd load_step sky130_fd_sc_hd__clkbuf_1
 
@@ -75,7 +81,7 @@ let edge_high = trip_v + 0.025 * supply_v
 set edge_low = $&edge_low
 set edge_high = $&edge_high
 setplot tran1
-let node = v(xmain.xcore.xring.n3) - v(vss1)
+let node = v(xmain.xring.n3) - v(vss1)
 meas tran rise_low  when node=$edge_low  rise=6
 meas tran rise_high when node=$edge_high rise=6
 meas tran fall_high when node=$edge_high fall=6
@@ -90,5 +96,14 @@ setplot noise2
 let stage_noise_v = onoise_total
 print stage_noise_v
 echo "stages = 5"
+
+* Slow noise below 1/T of a 4 us window
+* Noise under 250 kHz is no edge jitter. Referred to the stage's input it
+* shifts the stage delay as a supply change does, so it is printed as an
+* equivalent supply error of one stage, counted one to one.
+noise v(trip_out) vtrip dec 20 1k 250k
+setplot noise4
+let slow_noise_mv_rms = inoise_total * 1e3
+print slow_noise_mv_rms
 .endc
 .end

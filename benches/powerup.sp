@@ -8,7 +8,7 @@ GUASM power-up testbench
 * path through both headers would show.
 
 .include ../spice/guasm_core.spice
-.include ../spice/guasm_afe.spice
+.include ../spice/guasm_shaper.spice
 
 .param vss1 = 0
 
@@ -23,15 +23,16 @@ vcal   vcal vss1 pwl 0 0 0.2u 0 1.2u {1.80 + 0}
 voff   off_src 0 0
 xboff  off_src vss vss vdd vdd off sky130_fd_sc_hd__buf_2
 
-* Analog top and its load
-xdut   vdd1 vcal vss1 vdd vss off off off ring_clk guasm_afe
+* Core, shaper and the counter's clock buffer
+xcore   vdd1 vcal vss1 vdd vss off off off lvl_out guasm_core
+xshaper lvl_out ring_clk vdd vss guasm_shaper
 xload  ring_clk vss vss vdd vdd clk_out sky130_fd_sc_hd__clkbuf_1
 
 .tran 1n 2u
 .meas tran ivdd1_min  min i(vsense) from=0.1u to=2u
 .meas tran ivcal      avg i(vcal)   from=1.5u to=2u
-.meas tran vsg_a      max par('v(vdd1) - v(xdut.xcore.xheader.gate_a)') from=0.1u to=2u
-.meas tran vsg_b      max par('v(vcal) - v(xdut.xcore.xheader.gate_b)') from=0.1u to=2u
+.meas tran vsg_a      max par('v(vdd1) - v(xcore.xheader.gate_a)') from=0.1u to=2u
+.meas tran vsg_b      max par('v(vcal) - v(xcore.xheader.gate_b)') from=0.1u to=2u
 .meas tran ivdd1_ua     param='-ivdd1_min * 1e6'
 .meas tran icross_ua    param='abs(ivcal) * 1e6'
 .meas tran header_vsg_v param='max(vsg_a, vsg_b)'

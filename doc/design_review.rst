@@ -8,7 +8,9 @@ GUASM design review
 
 The plan was reviewed before design by reviewers who had only the
 requirements and the plan, and then changed. A second review of the plan
-added three cases (R1 to R3). Each finding is listed below with its failing
+added three cases (R1 to R3). A third review, of the well plan that moves
+every NMOS body outside the ring onto the substrate and of the plan for the
+drawn core and the model, added five more (W1 to W5). Each finding is listed below with its failing
 case, severity, fix and the test or run that covers it. Where that test comes
 with a part not yet built, the entry says so, and the part stands on the open
 list (signoff/pending).
@@ -51,8 +53,8 @@ The findings are listed in the order of the review.
      - Serious
      - cal_req 0 parks the source at 1.80 V. VCAL must stay 1.62 to 1.98 V
        above VSS1 whenever VDD1 is up.
-     - Whole bench, which prints the parked level (park_level_v). The header
-       runs at the VCAL crossings come with the crossing runs (not run yet).
+     - Whole bench, which prints the parked level (park_level_v), and the
+       header reverse bench at ff_hot in the crossing runs (doc/crossings.rst)
    * - DR4
      - A 100 mV droop from 1.62 V left the sensed range at ss_cold.
      - Serious
@@ -120,9 +122,12 @@ The findings are listed in the order of the review.
      - The tap's high level is 2.08 V above vss at ff_hot, above what the
        rest of the design respects.
      - Minor
-     - The level shifter's input NMOS sit in the VSS1 well with sources at
-       VSS1.
-     - Ring and whole benches at ff_hot
+     - The level shifter's input NMOS have their sources at VSS1, so the
+       channel sees at most the sensed difference (1.98 V). Their bodies are
+       at vss, so the gate stands 2.08 V above the body at ff_hot, but the
+       gate-to-source voltage bounds the oxide field while the channel is on.
+     - Ring bench at ff_hot (1.98 V, -40 and 105 C, VSS1 100 mV high) and
+       whole bench at ff_hot, both in ``signoff run signoff/guasm.toml``
    * - DR14
      - A dead ring during measurement wraps the reading to 3794 mV with
        reading_valid strobing.
@@ -141,9 +146,11 @@ The findings are listed in the order of the review.
        conduct backwards and lower C3.
      - Minor
      - Measure it.
-     - Header bench at that crossing and its reverse, run once outside CI
-       (not run yet). The whole bench calibrates with VDD1 at the corner's
-       supply, so at ss_cold VCAL reaches 1.98 V against 1.62 V.
+     - Header reverse bench at ff, 105 C, run once outside CI by ``make
+       crossings`` (doc/crossings.rst, schematic): about 1.5 uA flows
+       backwards and the count shifts by 0.10 mV as a reading, either way
+       round. The whole bench calibrates with VDD1 at the corner's supply, so
+       at ss_cold VCAL reaches 1.98 V against 1.62 V.
    * - R1
      - After calibrating with cal_window 800 and read_window 400, a change of
        read_window to 50 read 1.70 V as 1.63 V, because 1/W_r sat in slopes
@@ -173,3 +180,49 @@ The findings are listed in the order of the review.
      - vss1_shift (ring bench, every corner and condition, at most 0.95 mV,
        the margin left in the DC budget). The model row comes with the model
        (not built yet).
+   * - W1
+     - Each of the 93 model runs behind dc_accuracy made its own fit grid,
+       held-out, drift and VSS1 points, 150 to 200 s of CPU a run, about
+       33 minutes on 8 cores for one row.
+     - Serious
+     - Only the three nominal runs simulate the fit grid and the held-out,
+       drift and VSS1 points. Each sampled run simulates PB at the three
+       calibration levels and PA at the four read voltages in one stepped
+       transient of one core.
+     - The model bench's per-run times and the CI time in the README. Both
+       come with the model, which is not built yet.
+   * - W2
+     - With every bench on the extracted core, a header fault in the netlist
+       alone only trips LVS, and a one-finger slip moves dc_nominal by about
+       1 mV, well inside 8 mV.
+     - Serious
+     - The planted fault halves PB's finger width in both the layout script
+       and the netlist, and is aimed at header_offset_model (the model's
+       fitted PA to PB offset at tt, at most 0.7 mV).
+     - That fault in ``signoff run``. The row and the fault come with the
+       model, which is not built yet.
+   * - W3
+     - With the clean domain absent at ff_hot, each up-shifter's power-up
+       pull PMOS (gate at vdd) holds VDD1 over vss, 2.08 V, across its
+       oxide.
+     - Minor
+     - The condition (clean domain absent while VDD1 is at 1.98 V and VSS1
+       100 mV high) is stated in the README's operating conditions, and will
+       be in the datasheet. No circuit change.
+     - powerup, powerup_cross and powerup_headers_off at ff_hot show that the
+       headers stay off. No check limits the oxide voltage itself.
+   * - W4
+     - The header up-shifters and the ring's enable up-shifter share one
+       subcircuit, so moving the header ones to vss would move the enable
+       latch out of the tub too.
+     - Minor
+     - guasm_upshift has a body pin for its NMOS, wired to vss in the header
+       and to VSS1 in the ring.
+     - The core's LVS (``signoff run signoff/guasm_core.toml``)
+   * - W5
+     - DR13's recorded fix (input NMOS in the VSS1 well) no longer holds with
+       their bodies at vss.
+     - Minor
+     - DR13's entry now says that the gate-to-source voltage bounds the oxide
+       field while the channel is on.
+     - Ring and whole benches at ff_hot, as for DR13

@@ -84,3 +84,115 @@ cycles.
 *Fix.* The sequencer drops the window that follows a zero count, as it does
 the first window after a header change. The testbench now requires the first
 reading after a restart to be right.
+
+7. Rule faults in the first drawn core
+======================================
+
+The first GDS from layout/guasm_core.py failed the kit's KLayout deck and
+Magic's rules in several places (``signoff run signoff/guasm_core.toml``).
+
+*Causes and fixes.*
+
+* Contact centres off the 5 nm grid gave 0.175 um mcons and 0.165 um licon
+  gaps (ct.1_b, licon.2). Centres are now snapped before the half sizes are
+  added.
+* A gate pad offset from a 0.15 um finger and joined by a thin link left a
+  0.09 um poly notch (poly.2). The bridge is now drawn at the pad's height.
+* via2's met2 enclosure did not fit between met2 tracks at a 0.40 um pitch
+  (m2.2), so those tracks moved to 0.42 um.
+* Node via stacks near the MIMs broke the capm spacing (capm.2b_a in KLayout,
+  1.34 um in Magic's capm.11). capm now sits 1.35 um above the highest stack
+  pad, and each VSS1 riser joins the met3 plate over its full height.
+* A 0.40 um met4 riser ending in a 0.50 um via pad left a 0.23 um notch
+  (m4.2), so risers are drawn at the pad's width.
+* The enable inverter's vdd n-well came within 4.5 um of the widened tub
+  (Magic's nwell.7). Its place is now computed from the deep n-well edge.
+* Overlapping VSS1 rails stacked mcons of two pitches into oversized cuts, so
+  the rails abut instead.
+
+8. Opens and shorts in the first drawn core
+===========================================
+
+Two LVS faults were found in the first drawn core (``signoff run
+signoff/guasm_core.toml``, lvs).
+
+*Causes and fixes.* Two ring tracks at the same height overlapped and shorted
+n3 to n4, so LVS saw four MIMs. The script now asserts the clearance between
+tracks. A vss riser that missed the level shifter's rail left the enable
+inverter's source reaching vss only through the substrate, which netgen
+accepts but the sign-off LVS refuses. The rails now extend under every riser.
+
+9. Extracted ring below 220 MHz
+===============================
+
+The first extracted core ran at 200 MHz at ss, -40 C, 1.62 V, against 243.6
+MHz on the schematic, with about 4.3 fF of wiring on each ring node.
+
+*Cause.* Long node tracks across an unfolded row, and single wide stage
+devices with large drains.
+
+*Fix.* The ring is folded (NAND, stage 2, stage 5, stage 3, stage 4), so no
+node spans the row, and every MIM sits on its own node's track. The wiring
+fell to about 2.9 fF a node (n1 3.4 fF, since the NAND drives it). The stage
+PMOS are drawn as four 0.42 um fingers and the NMOS as two, with shared
+drains. Narrow fingers fall in the kit's narrow-width model bin and run the
+ring about 7% faster than single wide devices, so the schematic now has the
+same fingers (guasm_ring_inverter, guasm_ring_tap).
+
+10. ring_dfdv missed on the extracted core
+==========================================
+
+On the extracted core, df/dV at ss, 105 C, 1.98 V is about 0.80 of the
+frequency per volt, against 0.84 on the schematic. With 3% margin under
+650 MHz at ff, -40 C, 1.98 V, the ring can then run at only about 367 MHz
+at that point, so df/dV is near 293 MHz/V against the project's row of
+300 MHz/V. Meeting both needs the ratio of the fastest frequency to that
+df/dV at or under 2.10 V (630.5 MHz over 300 MHz/V). Four attempts were
+run, each on the extracted core (``signoff sim`` of the core bench at
+ss_cold, -40 C, 1.62 V and ff_hot, -40 C, 1.98 V, and of the ring bench at
+ss_cold, 105 C, 1.98 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring L (um)
+     - MIM side (um)
+     - Slowest (MHz)
+     - Fastest (MHz)
+     - df/dV at ss, 105 C, 1.98 V (MHz/V)
+     - Fastest over df/dV (V)
+   * - 0.40
+     - 1.78
+     - 242.9
+     - 617.8
+     - 286.9
+     - 2.153
+   * - 0.45
+     - 1.50
+     - 233.5
+     - 583.3
+     - 274.8
+     - 2.123
+   * - 0.50
+     - 1.20
+     - 225.5
+     - 550.8
+     - 262.3
+     - 2.100
+   * - 0.40
+     - 1.62
+     - 258.2
+     - 648.4
+     - 302.9
+     - 2.141
+
+A longer channel with a smaller MIM narrows the spread, but slows the ring
+faster than the ratio improves, and the smallest MIM that the layout draws
+cleanly is about 1.2 um. The last row meets df/dV but leaves 0.25% under
+650 MHz.
+
+*Fix.* None yet. The ring keeps L = 0.4 um with a 1.72 um MIM, which leaves
+3.2% under 650 MHz and gives the best df/dV that this margin allows. The
+row stays open in signoff/pending with its best figure. A ring whose
+effective threshold is higher (stacked stage devices) or whose PMOS to NMOS
+balance is changed may raise the ratio, and needs the layout redrawn.

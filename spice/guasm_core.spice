@@ -7,8 +7,4 @@ xheader  vdd1 vcal vr vss1 sel_vdd1 sel_cal vdd vss guasm_header
 xring    vr vss1 ring_en vdd vss tap tapb          guasm_ring
 xshifter tap tapb lvl_out vdd vss vss1             guasm_lvlshift
 
-* Estimated wire loads
-cw_vr    vr   vss1 2.0f
-cw_tap   tap  vss1 1.0f
-cw_tapb  tapb vss1 1.0f
 .ends guasm_core

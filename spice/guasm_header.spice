@@ -5,14 +5,14 @@
 .subckt guasm_header vdd1 vcal vr vss1 sel_vdd1 sel_cal vdd vss
 
 * gate level shifters
-xup_a  sel_vdd1  on_a  off_a  vdd1  vss1  vdd  vss  guasm_upshift
-xup_b  sel_cal   on_b  off_b  vcal  vss1  vdd  vss  guasm_upshift
+xup_a  sel_vdd1  on_a  off_a  vdd1  vss1  vss  vdd  vss  guasm_upshift
+xup_b  sel_cal   on_b  off_b  vcal  vss1  vss  vdd  vss  guasm_upshift
 
 * gate drivers
 xmpda  gate_a  on_a  vdd1  vdd1  sky130_fd_pr__pfet_01v8  w=1.0   l=0.25  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ L=0.25 for pA off-leakage while xpa is on
-xmnda  gate_a  on_a  vss1  vss1  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58   $ pulls the gate to vss1 in under 1 ns
+xmnda  gate_a  on_a  vss1  vss   sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58   $ pulls the gate to vss1 in under 1 ns
 xmpdb  gate_b  on_b  vcal  vcal  sky130_fd_pr__pfet_01v8  w=1.0   l=0.25  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ same as xmpda
-xmndb  gate_b  on_b  vss1  vss1  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58   $ same as xmnda
+xmndb  gate_b  on_b  vss1  vss   sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58   $ same as xmnda
 
 * header from vdd1
 * Eight 8 um fingers give about 15 mV at 210 uA (ff, 1.98 V, 105 C) and
@@ -38,13 +38,5 @@ xpb5   vr      gate_b vcal  vcal  sky130_fd_pr__pfet_01v8  w=8     l=0.25  ad=2.
 xpb6   vr      gate_b vcal  vcal  sky130_fd_pr__pfet_01v8  w=8     l=0.25  ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matches xpa
 xpb7   vr      gate_b vcal  vcal  sky130_fd_pr__pfet_01v8  w=8     l=0.25  ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matches xpa
 xpb8   vr      gate_b vcal  vcal  sky130_fd_pr__pfet_01v8  w=8     l=0.25  ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matches xpa
-
-* wire load
-cw_on_a    on_a    vss1  0.5f
-cw_off_a   off_a   vss1  0.2f
-cw_on_b    on_b    vss1  0.5f
-cw_off_b   off_b   vss1  0.2f
-cw_gate_a  gate_a  vss1  1.0f
-cw_gate_b  gate_b  vss1  1.0f
 
 .ends guasm_header

@@ -7,12 +7,12 @@
 * Enable level
 * ring_en reaches the NAND through an up-shifter on VR, so no clean-domain
 * level sits on a ring gate.
-xenable ring_en enable enableb vr vss1 vdd vss guasm_upshift
+xenable ring_en enable enableb vr vss1 vss1 vdd vss guasm_upshift
 
 * Ring, one NAND and four inverters
-* L = 0.4 um sets the centre near 385 MHz with a small MIM load and keeps the
-* slow-to-fast spread at 2.55 (ring bench sweep). At L = 0.15 um the MIM
-* corner pushed the spread past the 2.95 that 220 to 650 MHz allows.
+* L = 0.4 um with a small MIM load keeps the slow-to-fast spread near 2.5 on
+* the extracted core. At L = 0.15 um the MIM corner pushed the spread past the
+* 2.95 that 220 to 650 MHz allows.
 * gmid_nfet_01v8.csv brackets this length between its 0.15 and 0.5 um rows.
 * Every NMOS body is VSS1, in the isolated p-well.
 xnandp1 n1 enable vr vr   sky130_fd_pr__pfet_01v8 w=1.68 l=0.4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ same as an inverter PMOS
@@ -25,13 +25,15 @@ xstage4 n3 n4 vr vss1 guasm_ring_inverter
 xstage5 n4 n5 vr vss1 guasm_ring_inverter
 
 * Node loads
-* MIM 1.96 x 1.96 um (about 10.2 fF) on every node, so the kit's linear capacitor
-* sets about half of each node's charge. A larger share widens the spread.
-xload1 n1 vss1 sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xload2 n2 vss1 sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xload3 n3 vss1 sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xload4 n4 vss1 sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xload5 n5 vss1 sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+* MIM 1.72 x 1.72 um (about 7.2 fF) on every node. The side is set on the
+* extracted core so that ff, -40 C, 1.98 V stays 3% under 650 MHz while the
+* df/dV at ss, 105 C, 1.98 V is as high as that allows. A larger MIM share
+* widens the spread.
+xload1 n1 vss1 sky130_fd_pr__cap_mim_m3_1 w=1.72 l=1.72
+xload2 n2 vss1 sky130_fd_pr__cap_mim_m3_1 w=1.72 l=1.72
+xload3 n3 vss1 sky130_fd_pr__cap_mim_m3_1 w=1.72 l=1.72
+xload4 n4 vss1 sky130_fd_pr__cap_mim_m3_1 w=1.72 l=1.72
+xload5 n5 vss1 sky130_fd_pr__cap_mim_m3_1 w=1.72 l=1.72
 
 * Tap buffers
 * Every node drives an identical first tap inverter, so the tap adds the same
@@ -42,30 +44,21 @@ xtap3 n3 spare3 vr vss1 guasm_ring_tap
 xtap4 n4 spare4 vr vss1 guasm_ring_tap
 xtap5 n5 inb    vr vss1 guasm_ring_tap
 xtap6 inb in    vr vss1 guasm_ring_tap
-
-* Estimated wire loads
-cw_n1      n1      vss1 0.6f
-cw_n2      n2      vss1 0.6f
-cw_n3      n3      vss1 0.6f
-cw_n4      n4      vss1 0.6f
-cw_n5      n5      vss1 0.6f
-cw_nm      nm      vss1 0.1f
-cw_enable  enable  vss1 1.0f
-cw_enableb enableb vss1 0.3f
-cw_spare1  spare1  vss1 0.2f
-cw_spare2  spare2  vss1 0.2f
-cw_spare3  spare3  vss1 0.2f
-cw_spare4  spare4  vss1 0.2f
-cw_inb     inb     vss1 1.0f
-cw_in      in      vss1 1.0f
 .ends guasm_ring
 
 .subckt guasm_ring_inverter a y vp vn
-xp y a vp vp sky130_fd_pr__pfet_01v8 w=1.68 l=0.4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x NMOS for equal edges
-xn y a vn vn sky130_fd_pr__nfet_01v8 w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drive for 385 MHz with 10.6 fF
+* Fingers of 0.42 um as drawn, so the narrow-width model bin and the small
+* shared drains that set the drawn ring's speed are simulated here too.
+xp1 y a vp vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.0651 as=0.0651 pd=0.73 ps=0.73 $ four fingers, 2x NMOS for equal edges
+xp2 y a vp vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.0651 as=0.0651 pd=0.73 ps=0.73 $ finger of xp
+xp3 y a vp vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.0651 as=0.0651 pd=0.73 ps=0.73 $ finger of xp
+xp4 y a vp vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.0651 as=0.0651 pd=0.73 ps=0.73 $ finger of xp
+xn1 y a vn vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.0651 as=0.0651 pd=0.73 ps=0.73 $ two fingers, drive for the MIM load
+xn2 y a vn vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.0651 as=0.0651 pd=0.73 ps=0.73 $ finger of xn
 .ends guasm_ring_inverter
 
 .subckt guasm_ring_tap a y vp vn
-xp y a vp vp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, 75 ps into 5 fF at ss 1.62 V -40 C (delay_inv.csv)
-xn y a vn vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+xp1 y a vp vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0651 as=0.0651 pd=0.73 ps=0.73 $ two fingers, 75 ps into 5 fF at ss 1.62 V -40 C (delay_inv.csv)
+xp2 y a vp vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0651 as=0.0651 pd=0.73 ps=0.73 $ finger of xp
+xn  y a vn vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 .ends guasm_ring_tap

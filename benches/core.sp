@@ -1,0 +1,40 @@
+GUASM drawn core frequency testbench
+* ------------------------------------------------------------------------------
+* core.sp: core ring frequency at the level shifter, shaper load
+* ------------------------------------------------------------------------------
+
+.include ../spice/guasm_core.spice
+.include ../spice/guasm_shaper.spice
+
+.param vdd_clean = 1.8
+.param vss1      = 0
+.param half      = {vdd_clean / 2}
+
+* Supplies
+vvss   vss  0    0
+vclean vdd  0    {vdd_clean}
+vvss1  vss1 0    {vss1}
+vsense vdd1 vss1 {vdd}
+vcal   vcal vss1 {1.80 + 0}
+
+* Controls through kit buffers
+vsel   sel_src 0 {vdd_clean}
+voff   off_src 0 0
+ven    en_src  0 pwl 0 0 2n 0 2.1n {vdd_clean}
+xbsel  sel_src vss vss vdd vdd sel     sky130_fd_sc_hd__buf_2
+xboff  off_src vss vss vdd vdd off     sky130_fd_sc_hd__buf_2
+xben   en_src  vss vss vdd vdd ring_en sky130_fd_sc_hd__buf_2
+
+* Core, shaper and the counter's clock buffer
+xcore   vdd1 vcal vss1 vdd vss sel off ring_en lvl_out guasm_core
+xshaper lvl_out ring_clk vdd vss guasm_shaper
+xload   ring_clk vss vss vdd vdd clk_out sky130_fd_sc_hd__clkbuf_1
+
+.options reltol=1e-4
+.tran 5p 130n
+
+* Frequency over 16 periods at the level shifter output
+.meas tran t1 when v(lvl_out)=half rise=5
+.meas tran t2 when v(lvl_out)=half rise=21
+.meas tran freq_mhz param='16e-6 / (t2 - t1)'
+.end

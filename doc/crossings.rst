@@ -1,0 +1,188 @@
+.. ------------------------------------------------------------------------------
+.. crossings.rst: short benches at the crossing corners
+.. ------------------------------------------------------------------------------
+
+===================
+GUASM crossing runs
+===================
+
+The GUASM core runs from three supplies. The ring sits on VR, fed from VDD1
+or VCAL over VSS1, while the level shifter's loads and the shaper sit on the
+clean domain. The sign-off corners move these together with process and
+temperature, so ss_cold holds every slow condition at one point and ff_hot
+every fast one. The crossings pull them apart, so that a block that depends
+on one supply against another is seen where the sign-off corners do not
+look.
+
+Every figure below comes from the schematic netlists in spice/ (transistors
+on the SKY130 models with junction areas, and estimated wire loads in the
+shaper only, since the core's were dropped for its layout), simulated on
+2026-12-23. No figure comes from the extracted layout. Each case is one ngspice run on
+one thread. No block stops working and no figure misses its limit at any
+crossing.
+
+1. Conditions
+=============
+
+The crossing corners are set in benches/crossings/guasm_crossings.toml,
+which lies outside signoff/ because CI runs every configuration there. The
+table gives VDD1 and VCAL over VSS1, and VSS1 over the clean ground.
+
+==== =================== ======= ======== ===== ======== ========= =========
+Case Corner              Process VDD1 (V) T (C) Passives Clean (V) VSS1 (mV)
+==== =================== ======= ======== ===== ======== ========= =========
+1    ss_cold_clean_high  ss      1.62     -40   high     1.89      0
+2    ff_hot_ring_low     ff      1.62     105   low      1.89      100
+3    ss_cold_vss1_0      ss      1.62     -40   high     1.71      0
+3    ss_cold_vss1_100    ss      1.62     -40   high     1.71      100
+3    ff_hot_vss1_0       ff      1.98     105   low      1.89      0
+3    ff_hot_vss1_100     ff      1.98     105   low      1.89      100
+4    ff_hot_vss1_100     ff      1.98     105   low      1.89      100
+5    ff_hot_passive_high ff      1.98     105   high     1.89      100
+5    ss_cold_passive_low ss      1.62     -40   low      1.71      0
+==== =================== ======= ======== ===== ======== ========= =========
+
+Note that ss_cold_vss1_0 and ff_hot_vss1_100 equal the sign-off corners
+ss_cold and ff_hot. They are repeated here as the reference of each VSS1
+pair and for the benches that sign-off does not run. In case 4, VDD1 and
+VCAL are moved apart inside the run (section 5.2). The duty testbench prints
+the clean supply, VSS1 and VDD1 - VSS1 as the circuit sees them, and at
+every corner they equal the table, so the corner parameters reach the decks.
+
+2. Testbenches
+==============
+
+The shortest bench of each block was run at every crossing corner, and the
+header reverse bench at ff_hot_vss1_100 alone. They are listed below.
+
+============== =================================== =====================================================
+Bench          Deck                                Figures
+============== =================================== =====================================================
+ring           benches/ring.sp                     freq_mhz, dfdv_mhz_per_v, vss1_shift_mv
+duty           benches/crossings/duty.sp           duty_pct, edge_ratio
+active         benches/active.sp                   ivdd1_ua
+disabled       benches/disabled.sp                 ivdd1_ua
+startup        benches/startup.sp                  edge_ns
+powerup        benches/powerup.sp                  ivdd1_ua, icross_ua, header_vsg_v
+header_offset  benches/header_offset.sp            offset_mv, without mismatch
+header_reverse benches/crossings/header_reverse.sp cal_shift_mv, read_shift_mv, iback_pa_ua, iback_pb_ua
+============== =================================== =====================================================
+
+The duty bench times ring_clk and the ring tap over the same 16 periods.
+edge_ratio is the ratio of the two frequencies, which is exactly 1 when the
+shifter and the shaper pass every edge. duty_pct is the high time of
+ring_clk over the period after its twentieth rise.
+
+The figures were made by ``make crossings``, which runs these two commands
+from the project's root.
+
+.. code-block:: sh
+
+   signoff sim benches/crossings/guasm_crossings.toml ring duty active disabled startup powerup header_offset -j 3 --out build/signoff/crossings
+   signoff sim benches/crossings/guasm_crossings.toml header_reverse --corner ff_hot_vss1_100 -j 1 --out build/signoff/crossings_reverse
+
+One case is run again by naming its bench and corner, for example
+``signoff sim benches/crossings/guasm_crossings.toml duty --corner
+ss_cold_clean_high --out build/signoff/crossings_duty``.
+
+3. Ring and clock path
+======================
+
+The ring and the clock path hold their limits at every crossing, as the
+following table shows.
+
+===== =================== ========== =========== ============ ======== ========
+Case  Corner              Ring       df/dV       VSS1 shift   Duty     Edge
+                          (MHz)      (MHz/V)     (mV)         (%)      ratio
+===== =================== ========== =========== ============ ======== ========
+1     ss_cold_clean_high  243.6      548         0.0011       44.3     1.000000
+2     ff_hot_ring_low     370.0      474         0.0012       45.7     1.000000
+3     ss_cold_vss1_0      243.6      548         0.0009       44.7     1.000000
+3     ss_cold_vss1_100    243.6      548         0.0009       44.3     1.000000
+3     ff_hot_vss1_0       531.3      415         0.0005       46.4     1.000000
+3     ff_hot_vss1_100     531.3      415         0.0012       46.1     1.000000
+5     ff_hot_passive_high 448.9      355         0.0011       46.4     1.000000
+5     ss_cold_passive_low 292.6      649         0.0023       44.4     1.000000
+Limit                     220 to 650 300 or more 0.95 or less 35 to 65 1
+===== =================== ========== =========== ============ ======== ========
+
+Case 1 is the hard case for the shifter, whose input pair is driven from a
+ring at 1.62 V while its cross-coupled loads sit on 1.89 V. It passes every
+edge, ring_clk swings from -0.07 to 1.99 V, and the duty cycle is 44.3%.
+The ring itself sees only VR and VSS1, so cases 1 and 3 at ss give the same
+ring figures. The passive crossings of case 5 give both the largest df/dV
+(649 MHz/V) and the smallest (355 MHz/V) of these runs.
+
+4. Currents, start-up and power-up
+==================================
+
+The currents, the start-up time and the power-up figures are listed below.
+
+===== =================== ====== ======== ======== ========= ========= =======
+Case  Corner              Active Disabled Start-up Power-up  Power-up  Header
+                          (uA)   (nA)     (ns)     VDD1 (uA) VCAL (nA) Vsg (V)
+===== =================== ====== ======== ======== ========= ========= =======
+1     ss_cold_clean_high  46.6   0.012    2.77     0.184     0.069     0.024
+2     ff_hot_ring_low     66.8   0.336    1.87     0.101     6.13      0.026
+3     ss_cold_vss1_0      46.6   0.012    2.84     0.184     0.069     0.024
+3     ss_cold_vss1_100    46.6   0.012    2.87     0.117     0.065     0.072
+3     ff_hot_vss1_0       125.4  0.483    1.38     0.118     7.45      0.018
+3     ff_hot_vss1_100     125.3  0.384    1.39     0.116     6.88      0.026
+5     ff_hot_passive_high 124.5  0.384    1.55     0.105     5.78      0.026
+5     ss_cold_passive_low 47.5   0.012    2.53     0.205     0.046     0.023
+Limit                     150    2000     20       2         100       0.3
+===== =================== ====== ======== ======== ========= ========= =======
+
+The active current limit is quoted at tt and 1.80 V, and is shown here for
+reference. The power-up bench holds the clean domain at 0 V, so its figures
+in case 1 are those of ss_cold_vss1_0. The largest header source-gate
+voltage during power-up, 0.072 V, comes with VSS1 at 100 mV at ss, -40 C.
+
+5. Header crossings
+===================
+
+5.1 Offset without mismatch
+---------------------------
+
+The header offset bench counts through PA and then through PB on one ring
+at the same supply, and gives the difference as a reading offset. Without
+mismatch the two paths agree within 6 uV at every crossing, as the table
+shows.
+
+==== =================== ========== ============= ===========
+Case Corner              Ring (MHz) df/dV (MHz/V) Offset (uV)
+==== =================== ========== ============= ===========
+1    ss_cold_clean_high  243.58     548           0.071
+2    ff_hot_ring_low     369.93     474           -0.0016
+3    ss_cold_vss1_0      243.58     548           -0.030
+3    ss_cold_vss1_100    243.58     548           0.022
+3    ff_hot_vss1_0       530.91     414           0.021
+3    ff_hot_vss1_100     530.91     414           -5.6
+5    ff_hot_passive_high 448.69     354           -2.3
+5    ss_cold_passive_low 292.52     649           0.66
+==== =================== ========== ============= ===========
+
+5.2 Off header pulled backwards (case 4)
+----------------------------------------
+
+The header reverse bench counts through one header at 1.98 V, first with the
+other header's rail at the same level and then with it 0.36 V lower, at
+ff_hot_vss1_100. The off header then has VR about 0.34 V above its source
+and its well, and conducts backwards into its own rail. That current is
+drawn through the on header, which lowers VR and the count. The shift is the
+lost count as a reading, through the df/dV of the same run. The results are
+given in the following table.
+
+======================== ====== ============ =========== =========== =====
+Condition                On     Backward     Rails equal Rails apart Shift
+                         header current (uA) (MHz)       (MHz)       (mV)
+======================== ====== ============ =========== =========== =====
+VCAL 1.98 V, VDD1 1.62 V PB     1.466        530.907     530.865     0.103
+VDD1 1.98 V, VCAL 1.62 V PA     1.466        530.905     530.863     0.102
+======================== ====== ============ =========== =========== =====
+
+A calibration count at 1.98 V taken while VDD1 is at 1.62 V is therefore low
+by the equivalent of 0.10 mV, and readings near 1.98 V come out high by about
+as much. The DC budget of the architecture has no term for this shift. It
+fits inside the header term of 0.7 mV, of which the mismatch row uses under
+0.05 mV at ff_hot.

@@ -28,55 +28,103 @@ Solid-State Circuits, vol. 42, no. 4, April 2007.
 
 The table below is the specification table of the `signoff run
 signoff/guasm.toml` made by `.ci/run` on a clean clone (SIGNOFF OPEN,
-2026-12-23, 8 cores). Every figure comes
-from the schematic: the analog top in transistors on the SKY130 models with
-junction areas and estimated wire loads, and for the whole-circuit rows the
-logic in d_cosim through Verilator. No layout is drawn yet, so no figure
-comes from an extracted layout, and no model figure exists yet.
+RUNDATE, 8 cores). The core (headers, ring and level shifter) is
+simulated from its extracted layout, with Magic's capacitance-only
+extraction. The shaper and the kit cells around it are schematics, with
+junction areas and estimated wire loads. The whole-circuit rows run the
+logic in d_cosim through Verilator. No model figure exists yet.
 
 | Row | Limit | Worst | Where | Source |
 | --- | --- | --- | --- | --- |
-| function_typical: 1.70 V read after calibration, 0.5 us windows | at most 45 mV | 2.25 mV | tt | schematic and logic |
-| function_corners: the same at every corner | at most 45 mV | 2.5 mV | ss_cold | schematic and logic |
-| ring_frequency: 1.62 and 1.98 V, -40 and 105 C | 220 to 650 MHz | 237.0 to 602.1 MHz | ss_cold, ff_hot | schematic |
-| noise: estimate from .noise at a 4 us window | at most 0.5 mV rms | 0.039 mV rms | tt | schematic |
-| active_current: from VDD1, tt, 1.80 V | at most 150 uA | 84.1 uA | tt | schematic |
-| disabled_current: from VDD1, ff, 1.98 V, 105 C | at most 2 uA | 0.0004 uA | ff_hot | schematic |
-| startup: enable to first full-swing shaper edge | at most 20 ns | 3.01 ns | ss_cold | schematic (the row asks for extracted) |
-| powerup: VDD1 current with the clean domain at 0 V | at most 2 uA | 0.26 uA | tt | schematic |
-| powerup_cross: VCAL current with both rails up | at most 0.1 uA | 0.0062 uA | ff_hot | schematic |
-| powerup_headers_off: largest Vsg of PA and PB | at most 0.3 V | 0.040 V | ss_cold | schematic |
-| ring_dfdv: df/dV of the ring | at least 300 MHz/V | 305 MHz/V | ss_cold, 105 C, 1.98 V | schematic |
-| vss1_shift: VSS1 at 0 against 100 mV, as a reading shift | at most 0.95 mV | 0.0018 mV | tt, -40 C, 1.62 V | schematic |
+| function_typical: 1.70 V read after calibration, 0.5 us windows | at most 45 mV | WHOLE_TT | tt | extracted core and logic |
+| function_corners: the same at every corner | at most 45 mV | WHOLE_WORST | WHOLE_WHERE | extracted core and logic |
+| ring_frequency: 1.62 and 1.98 V, -40 and 105 C | 220 to 650 MHz | 248.5 to 629.2 MHz | ss_cold, ff_hot | extracted core |
+| noise: estimate from .noise at a 4 us window | at most 0.5 mV rms | 0.035 mV rms | tt | extracted ring, schematic held stage |
+| active_current: from VDD1, tt, 1.80 V | at most 150 uA | 96.0 uA | tt | extracted core |
+| disabled_current: from VDD1, ff, 1.98 V, 105 C | at most 2 uA | 0.0003 uA | ff_hot | extracted core |
+| startup: enable to first full-swing shaper edge | at most 20 ns | 3.40 ns | ss_cold | extracted core |
+| powerup: VDD1 current with the clean domain at 0 V | at most 2 uA | 0.53 uA | ss_cold | extracted core |
+| powerup_cross: VCAL current with both rails up | at most 0.1 uA | 0.0031 uA | ff_hot | extracted core |
+| powerup_headers_off: largest Vsg of PA and PB | at most 0.3 V | 0.072 V | ss_cold | extracted core |
+| ring_dfdv: df/dV of the ring | at least 300 MHz/V | 292.8 MHz/V, missed | ss_cold, 105 C, 1.98 V | extracted core |
+| vss1_shift: VSS1 at 0 against 100 mV, as a reading shift | at most 0.95 mV | 0.0025 mV | ff_hot, -40 C, 1.62 V | extracted core |
+| header_offset: PA against PB on one core, 30 samples, 3 sigma | -0.7 to 0.7 mV | HOFF | ff_hot | extracted core |
 | dc_accuracy, droop, calibration_time, model_agreement | see the limits file | not measured | | model not built yet |
 | logic_bench, reset_test, slack and routing rows | see the limits file | not measured | | not built yet |
 
-The ring centre at tt, 1.80 V, 27 C is 383 MHz (active bench), which leaves
-margins of 7.7% to 220 MHz and 8.0% to 650 MHz at the extremes. Every open
-item, with its reason, is in signoff/pending, which CI prints.
+ring_dfdv is missed and stands open in signoff/pending. The ring's MIM load
+is set so that the fastest corner keeps 3.2% under 650 MHz, and at that speed
+the slow, hot corner at 1.98 V gives 292.8 MHz/V. The attempts are recorded
+in doc/failures.rst. The ring centre at tt, 1.80 V, 27 C is 403 MHz (active
+bench), with margins of 13.0% to 220 MHz and 3.2% to 650 MHz at the
+extremes. They are unequal because df/dV at ss, 105 C, 1.98 V rises with the
+ring's speed.
 
-## 2. Sign-off
+Figures printed beside these rows, gating nothing, are listed below.
+
+| Figure | Value | Where | Source |
+| --- | --- | --- | --- |
+| header_offset_nominal: offset without mismatch | -0.0005 to -0.00005 mV | every corner | extracted core |
+| noise_slow: held stage's input-referred noise, 1 kHz to 250 kHz | 0.081 mV rms (tt), 0.086 (ss_cold) | tt, ss_cold | schematic held stage |
+
+The noise row follows the specification's method. The held stage's output
+noise over its edge rate is taken as edge jitter that adds from edge to edge
+over the window. Most of that total lies below 1/T of the window, where a
+slow offset on a node moves its rising and falling crossings in opposite
+directions and cancels over a period, so the row overstates that part. A
+slow offset at a stage's input shifts its delay as a supply change does,
+so noise_slow counts the stage's input-referred noise from 1 kHz to 1/T one
+to one as a supply error of one stage. The held stage is the schematic's,
+because no stage of the drawn ring can be held at its trip point, while the
+edge rates and df/dV come from the extracted ring.
+
+The drawn core passes `signoff run signoff/guasm_core.toml` (SIGNOFF PASS):
+zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS
+match of 79 devices and 9 ports in netgen, and core_frequency from 248.5 to
+629.2 MHz at the level shifter output on the extracted netlist. Its area
+(guasm_core.area_um2) is 1017 um2, and its extracted wiring 152 fF. The
+crossing corners of the specification were run once on the schematic, and
+doc/crossings.rst records them.
+
+![Drawn core](doc/guasm_core_layout.png)
+
+The picture is made by `make plot`. PA and PB sit side by side at the top,
+mirrored about the core's axis with a dummy finger at each end, and the ring
+row lies below in its deep n-well tub with the five MIM loads above it.
+
+## 2. Operating conditions
+
+VCAL must stay 1.62 to 1.98 V above VSS1 whenever VDD1 is up, because PB's
+well and gate driver are on VCAL. With the clean domain absent while VDD1
+is at 1.98 V and VSS1 is 100 mV above vss, each up-shifter's power-up pull
+PMOS (gate at vdd) holds 2.08 V across its oxide, 0.1 V more than the 1.98 V
+that every other device of the core sees. The headers stay off in that case
+(powerup rows at ff_hot).
+
+## 3. Sign-off
 
 The project needs the `signoff` command installed on the machine. It judges
 every row of the specification on the project's benches, and only a run that
 ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has
 failed only items that stand on the open list.
 
-## 3. Set-up and use
+## 4. Set-up and use
 
 On a fresh machine with the EDA tools of the image (ngspice 45, Verilator,
-Icarus, Yosys, signoff and the SKY130 kit under `$PDK_ROOT`), two commands do
-all the set-up.
+Icarus, Yosys, Magic, netgen, KLayout, signoff and the SKY130 kit under
+`$PDK_ROOT`), two commands do all the set-up.
 
 | Command | What it does |
 | --- | --- |
-| `make sim` | Builds the d_cosim library of the logic and runs the whole circuit at tt, printing the calibrated reading (reading_mv) and its error (read_error_mv) |
-| `make test` | Installs numpy and pytest, runs the project's tests, then `signoff run` on each configuration in signoff/ |
+| `make sim` | Builds the d_cosim library of the logic and the core's GDS, and runs the whole circuit at tt on the extracted core, printing the calibrated reading (reading_mv) and its error (read_error_mv) |
+| `make test` | Installs numpy, pytest and gdstk, runs the project's tests, then `signoff run` on each configuration in signoff/ |
 
-`make sim CORNER=ff_hot` runs another corner, `make tables` regenerates the
+`make sim CORNER=ff_hot` runs another corner, `make gds` draws the core into
+build/gds, `make plot` redraws its picture, `make crossings` runs the short
+benches at the crossing corners (outside CI), `make tables` regenerates the
 sizing tables, and `bash .ci/run` is the CI job.
 
-## 4. Run times
+## 5. Run times
 
 The times below were measured on this machine (8 cores, one thread for each
 ngspice run) in the CI run of section 1, except the one run alone.
@@ -92,15 +140,16 @@ ngspice run) in the CI run of section 1, except the one run alone.
 The job was not timed on 2 cores. Its 47 minutes of CPU time put it near
 25 minutes there.
 
-## 5. Repository
+## 6. Repository
 
 | Folder | Holds |
 | --- | --- |
 | spice/ | One analog block a file |
 | rtl/ | The logic and its d_cosim wrapper |
-| benches/ | ngspice testbenches and the noise post script |
+| layout/ | gdstk script of the drawn core and its picture script |
+| benches/ | ngspice testbenches, the noise post script and the crossing configuration |
 | tb/ | Logic testbench with a behavioural ring |
 | sizing/ | gm/ID and delay tables made in ngspice, with their generator |
-| signoff/ | Configuration, the locked limits copy and the open list |
-| tests/ | pytest for the project's own measurement code, and its cases |
-| doc/ | Design review and failure notes |
+| signoff/ | Configurations of the monitor and the drawn core, the locked limits copies and the open list |
+| tests/ | pytest for the project's own measurement code, its cases, and the planted faults |
+| doc/ | Design review, crossing runs, failure notes and the layout picture |
