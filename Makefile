@@ -47,7 +47,7 @@ signoff: cosim gds
 # Short benches at the crossing corners, outside CI
 CROSSINGS := benches/crossings/guasm_crossings.toml
 
-crossings:
+crossings: gds
 	signoff sim $(CROSSINGS) ring duty active disabled startup powerup header_offset -j 3 --out build/signoff/crossings
 	signoff sim $(CROSSINGS) header_reverse --corner ff_hot_vss1_100 -j 1 --out build/signoff/crossings_reverse
 

@@ -47,9 +47,10 @@ vtrip  trip_in vss1 dc 0.9 ac 1
 xstage trip_in trip_out vr vss1 guasm_ring_inverter
 xnext  trip_out next_out vr vss1 guasm_ring_inverter
 xtap   trip_out tap_out  vr vss1 guasm_ring_tap
-xmim   trip_out vss1 sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-cw_out trip_out vss1 0.6f
-cw_nx  next_out vss1 0.6f
+* The MIM is the ring's, and 2.9 fF is the extracted wiring of a ring node.
+xmim   trip_out vss1 sky130_fd_pr__cap_mim_m3_1 w=1.76 l=1.76
+cw_out trip_out vss1 2.9f
+cw_nx  next_out vss1 2.9f
 cw_tap tap_out  vss1 0.2f
 
 .options sparse

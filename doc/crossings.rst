@@ -14,11 +14,10 @@ every fast one. The crossings pull them apart, so that a block that depends
 on one supply against another is seen where the sign-off corners do not
 look.
 
-Every figure below comes from the schematic netlists in spice/ (transistors
-on the SKY130 models with junction areas, and estimated wire loads in the
-shaper only, since the core's were dropped for its layout), simulated on
-2026-12-23. No figure comes from the extracted layout. Each case is one ngspice run on
-one thread. No block stops working and no figure misses its limit at any
+Every figure below comes from the extracted core (build/gds/guasm_core.gds,
+Magic's capacitance-only extraction) with the shaper and the kit cells as
+schematics, simulated on 2026-12-24. Each case is one ngspice run on one
+thread. No block stops working and no figure misses its limit at any
 crossing.
 
 1. Conditions
@@ -95,23 +94,23 @@ following table shows.
 Case  Corner              Ring       df/dV       VSS1 shift   Duty     Edge
                           (MHz)      (MHz/V)     (mV)         (%)      ratio
 ===== =================== ========== =========== ============ ======== ========
-1     ss_cold_clean_high  243.6      548         0.0011       44.3     1.000000
-2     ff_hot_ring_low     370.0      474         0.0012       45.7     1.000000
-3     ss_cold_vss1_0      243.6      548         0.0009       44.7     1.000000
-3     ss_cold_vss1_100    243.6      548         0.0009       44.3     1.000000
-3     ff_hot_vss1_0       531.3      415         0.0005       46.4     1.000000
-3     ff_hot_vss1_100     531.3      415         0.0012       46.1     1.000000
-5     ff_hot_passive_high 448.9      355         0.0011       46.4     1.000000
-5     ss_cold_passive_low 292.6      649         0.0023       44.4     1.000000
+1     ss_cold_clean_high  237.6      544         0.0003       47.1     1.000000
+2     ff_hot_ring_low     367.4      481         0.0011       47.9     1.000000
+3     ss_cold_vss1_0      237.6      544         0.0000       47.7     1.000000
+3     ss_cold_vss1_100    237.6      544         0.0001       47.6     1.000000
+3     ff_hot_vss1_0       532.5      429         0.0028       49.3     1.000000
+3     ff_hot_vss1_100     532.5      429         0.0027       49.0     1.000000
+5     ff_hot_passive_high 473.9      385         0.0021       49.1     1.000000
+5     ss_cold_passive_low 269.8      612         0.0005       47.9     1.000000
 Limit                     220 to 650 300 or more 0.95 or less 35 to 65 1
 ===== =================== ========== =========== ============ ======== ========
 
 Case 1 is the hard case for the shifter, whose input pair is driven from a
 ring at 1.62 V while its cross-coupled loads sit on 1.89 V. It passes every
-edge, ring_clk swings from -0.07 to 1.99 V, and the duty cycle is 44.3%.
+edge, ring_clk swings from -0.07 to 1.99 V, and the duty cycle is 47.1%.
 The ring itself sees only VR and VSS1, so cases 1 and 3 at ss give the same
 ring figures. The passive crossings of case 5 give both the largest df/dV
-(649 MHz/V) and the smallest (355 MHz/V) of these runs.
+(612 MHz/V) and the smallest (385 MHz/V) of these runs.
 
 4. Currents, start-up and power-up
 ==================================
@@ -122,21 +121,21 @@ The currents, the start-up time and the power-up figures are listed below.
 Case  Corner              Active Disabled Start-up Power-up  Power-up  Header
                           (uA)   (nA)     (ns)     VDD1 (uA) VCAL (nA) Vsg (V)
 ===== =================== ====== ======== ======== ========= ========= =======
-1     ss_cold_clean_high  46.6   0.012    2.77     0.184     0.069     0.024
-2     ff_hot_ring_low     66.8   0.336    1.87     0.101     6.13      0.026
-3     ss_cold_vss1_0      46.6   0.012    2.84     0.184     0.069     0.024
-3     ss_cold_vss1_100    46.6   0.012    2.87     0.117     0.065     0.072
-3     ff_hot_vss1_0       125.4  0.483    1.38     0.118     7.45      0.018
-3     ff_hot_vss1_100     125.3  0.384    1.39     0.116     6.88      0.026
-5     ff_hot_passive_high 124.5  0.384    1.55     0.105     5.78      0.026
-5     ss_cold_passive_low 47.5   0.012    2.53     0.205     0.046     0.023
+1     ss_cold_clean_high  59.7   0.012    3.42     0.530     1.56      0.072
+2     ff_hot_ring_low     90.6   0.239    2.25     0.119     3.44      0.056
+3     ss_cold_vss1_0      59.6   0.012    3.51     0.530     1.56      0.072
+3     ss_cold_vss1_100    59.6   0.013    3.58     0.289     2.02      0.118
+3     ff_hot_vss1_0       170.4  0.386    1.65     0.309     4.69      0.053
+3     ff_hot_vss1_100     170.3  0.288    1.67     0.154     3.82      0.057
+5     ff_hot_passive_high 168.2  0.288    1.78     0.154     3.43      0.057
+5     ss_cold_passive_low 61.0   0.012    3.29     0.530     3.40      0.072
 Limit                     150    2000     20       2         100       0.3
 ===== =================== ====== ======== ======== ========= ========= =======
 
 The active current limit is quoted at tt and 1.80 V, and is shown here for
 reference. The power-up bench holds the clean domain at 0 V, so its figures
 in case 1 are those of ss_cold_vss1_0. The largest header source-gate
-voltage during power-up, 0.072 V, comes with VSS1 at 100 mV at ss, -40 C.
+voltage during power-up, 0.118 V, comes with VSS1 at 100 mV at ss, -40 C.
 
 5. Header crossings
 ===================
@@ -146,20 +145,20 @@ voltage during power-up, 0.072 V, comes with VSS1 at 100 mV at ss, -40 C.
 
 The header offset bench counts through PA and then through PB on one ring
 at the same supply, and gives the difference as a reading offset. Without
-mismatch the two paths agree within 6 uV at every crossing, as the table
+mismatch the two paths agree within 4 uV at every crossing, as the table
 shows.
 
 ==== =================== ========== ============= ===========
 Case Corner              Ring (MHz) df/dV (MHz/V) Offset (uV)
 ==== =================== ========== ============= ===========
-1    ss_cold_clean_high  243.58     548           0.071
-2    ff_hot_ring_low     369.93     474           -0.0016
-3    ss_cold_vss1_0      243.58     548           -0.030
-3    ss_cold_vss1_100    243.58     548           0.022
-3    ff_hot_vss1_0       530.91     414           0.021
-3    ff_hot_vss1_100     530.91     414           -5.6
-5    ff_hot_passive_high 448.69     354           -2.3
-5    ss_cold_passive_low 292.52     649           0.66
+1    ss_cold_clean_high  237.60     543           -0.0336
+2    ff_hot_ring_low     367.33     480           -0.22
+3    ss_cold_vss1_0      237.60     543           0.225
+3    ss_cold_vss1_100    237.60     544           0.0501
+3    ff_hot_vss1_0       532.20     428           3.8
+3    ff_hot_vss1_100     532.20     428           -0.259
+5    ff_hot_passive_high 473.64     384           -0.131
+5    ss_cold_passive_low 269.77     611           0.0108
 ==== =================== ========== ============= ===========
 
 5.2 Off header pulled backwards (case 4)
@@ -177,12 +176,13 @@ given in the following table.
 Condition                On     Backward     Rails equal Rails apart Shift
                          header current (uA) (MHz)       (MHz)       (mV)
 ======================== ====== ============ =========== =========== =====
-VCAL 1.98 V, VDD1 1.62 V PB     1.466        530.907     530.865     0.103
-VDD1 1.98 V, VCAL 1.62 V PA     1.466        530.905     530.863     0.102
+VCAL 1.98 V, VDD1 1.62 V PB     1.107        532.20      532.17      0.077
+VDD1 1.98 V, VCAL 1.62 V PA     1.109        532.20      532.16      0.099
 ======================== ====== ============ =========== =========== =====
 
 A calibration count at 1.98 V taken while VDD1 is at 1.62 V is therefore low
-by the equivalent of 0.10 mV, and readings near 1.98 V come out high by about
-as much. The DC budget of the architecture has no term for this shift. It
-fits inside the header term of 0.7 mV, of which the mismatch row uses under
-0.05 mV at ff_hot.
+by the equivalent of 0.08 mV, so readings near 1.98 V come out high by about
+as much. The reverse case lowers a reading through PA by 0.10 mV, but in
+operation VCAL is parked at 1.80 V while PA reads. The DC budget of the
+architecture has no term for these shifts. They fit inside the header term
+of 0.7 mV, of which the mismatch row uses under 0.05 mV at ff_hot.

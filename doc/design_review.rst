@@ -33,8 +33,9 @@ The findings are listed in the order of the review.
      - The ring is slowest at ss, 1.62 V, -40 C. A centre of 380 MHz put that
        corner near 205 MHz, below 220 MHz.
      - Serious
-     - Centre set from the ring bench's own extremes, header drop included,
-       for equal margins. MIM loads and L = 0.4 um keep the spread near 2.5.
+     - Centre set from the ring bench's own extremes on the extracted core,
+       header drop included, for equal margins. MIM loads and L = 0.4 um keep
+       the spread near 2.5.
      - ring_frequency at every corner, vdd 1.62 and 1.98 V, -40 and 105 C
    * - DR2
      - Calibration windows opened on a stopped ring, so calibration counts
@@ -147,9 +148,9 @@ The findings are listed in the order of the review.
      - Minor
      - Measure it.
      - Header reverse bench at ff, 105 C, run once outside CI by ``make
-       crossings`` (doc/crossings.rst, schematic): about 1.5 uA flows
-       backwards and the count shifts by 0.10 mV as a reading, either way
-       round. The whole bench calibrates with VDD1 at the corner's supply, so
+       crossings`` (doc/crossings.rst, extracted core): about 1.1 uA flows
+       backwards and the count shifts by 0.08 mV (PB) and 0.10 mV (PA) as a
+       reading. The whole bench calibrates with VDD1 at the corner's supply, so
        at ss_cold VCAL reaches 1.98 V against 1.62 V.
    * - R1
      - After calibrating with cal_window 800 and read_window 400, a change of

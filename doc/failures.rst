@@ -134,65 +134,79 @@ devices with large drains.
 *Fix.* The ring is folded (NAND, stage 2, stage 5, stage 3, stage 4), so no
 node spans the row, and every MIM sits on its own node's track. The wiring
 fell to about 2.9 fF a node (n1 3.4 fF, since the NAND drives it). The stage
-PMOS are drawn as four 0.42 um fingers and the NMOS as two, with shared
-drains. Narrow fingers fall in the kit's narrow-width model bin and run the
-ring about 7% faster than single wide devices, so the schematic now has the
-same fingers (guasm_ring_inverter, guasm_ring_tap).
+devices were split into 0.42 um fingers with shared drains, which ran the
+ring about 7% faster than single wide devices. That split cost df/dV, so the
+fingers were widened again with a smaller MIM (section 10). The schematic
+has the drawn fingers (guasm_ring_inverter, guasm_ring_tap).
 
 10. ring_dfdv missed on the extracted core
 ==========================================
 
-On the extracted core, df/dV at ss, 105 C, 1.98 V is about 0.80 of the
-frequency per volt, against 0.84 on the schematic. With 3% margin under
-650 MHz at ff, -40 C, 1.98 V, the ring can then run at only about 367 MHz
-at that point, so df/dV is near 293 MHz/V against the project's row of
+With the stage devices in 0.42 um fingers, df/dV at ss, 105 C, 1.98 V on the
+extracted core was about 0.80 of the frequency per volt. With 3% margin under
+650 MHz at ff, -40 C, 1.98 V, the ring could then run at only about 367 MHz
+at that point, so df/dV was near 293 MHz/V against the project's row of
 300 MHz/V. Meeting both needs the ratio of the fastest frequency to that
-df/dV at or under 2.10 V (630.5 MHz over 300 MHz/V). Four attempts were
-run, each on the extracted core (``signoff sim`` of the core bench at
+df/dV at or under 2.10 V (630.5 MHz over 300 MHz/V). The attempts below were
+each run on the extracted core (``signoff sim`` of the core bench at
 ss_cold, -40 C, 1.62 V and ff_hot, -40 C, 1.98 V, and of the ring bench at
 ss_cold, 105 C, 1.98 V).
 
 .. list-table::
    :header-rows: 1
 
-   * - Ring L (um)
+   * - Stage fingers (PMOS, NMOS)
+     - Ring L (um)
      - MIM side (um)
      - Slowest (MHz)
      - Fastest (MHz)
      - df/dV at ss, 105 C, 1.98 V (MHz/V)
      - Fastest over df/dV (V)
-   * - 0.40
+   * - 4 x 0.42, 2 x 0.42
+     - 0.40
      - 1.78
      - 242.9
      - 617.8
      - 286.9
      - 2.153
-   * - 0.45
+   * - 4 x 0.42, 2 x 0.42
+     - 0.45
      - 1.50
      - 233.5
      - 583.3
      - 274.8
      - 2.123
-   * - 0.50
+   * - 4 x 0.42, 2 x 0.42
+     - 0.50
      - 1.20
      - 225.5
      - 550.8
      - 262.3
      - 2.100
-   * - 0.40
+   * - 4 x 0.42, 2 x 0.42
+     - 0.40
      - 1.62
      - 258.2
      - 648.4
      - 302.9
      - 2.141
+   * - 2 x 0.84, 2 x 0.84
+     - 0.40
+     - 1.76
+     - 237.6
+     - 599.3
+     - 334.7
+     - 1.791
 
-A longer channel with a smaller MIM narrows the spread, but slows the ring
-faster than the ratio improves, and the smallest MIM that the layout draws
-cleanly is about 1.2 um. The last row meets df/dV but leaves 0.25% under
-650 MHz.
+*Cause.* A longer channel with a smaller MIM narrows the spread, but slows the
+ring faster than the ratio improves. The ratio is set by the fingers. On the
+schematic at ff, -40 C and ss, 105 C, both at 1.98 V, 0.42 um fingers gave
+2.24 V, 0.84 um PMOS fingers 2.17 V, single 0.84 um NMOS 2.11 V, single wide
+devices 1.98 V and 0.84 um fingers on both sides 1.86 V. Fingers of 0.42 um
+fall in the kit's narrow-width bins, whose process and temperature spread is
+wider.
 
-*Fix.* None yet. The ring keeps L = 0.4 um with a 1.72 um MIM, which leaves
-3.2% under 650 MHz and gives the best df/dV that this margin allows. The
-row stays open in signoff/pending with its best figure. A ring whose
-effective threshold is higher (stacked stage devices) or whose PMOS to NMOS
-balance is changed may raise the ratio, and needs the layout redrawn.
+*Fix.* Every stage is two 0.84 um PMOS and two 0.84 um NMOS fingers, the taps
+0.84 um on both sides, and the MIM side 1.76 um, which puts the margins at
+8.0% to 220 MHz and 7.8% to 650 MHz and df/dV at 334.7 MHz/V. The NMOS is
+twice as wide as before, so the active current at tt rose from 96 to 108 uA.

@@ -37,23 +37,21 @@ LABEL  = 5                    # text purpose of a metal
 # Sizes
 # ------------------------------------------------------------------------------
 
-MIM_SIDE   = 1.72             # ring load, every node
+MIM_SIDE   = 1.76             # ring load, every node
 MIM_PITCH  = MIM_SIDE + 0.84  # capm spacing
 
 W_HEADER   = 8.0              # header finger, eight a side
 L_HEADER   = 0.25
 FINGERS    = 8
 NAND       = (1.68, 0.40)     # every NAND device, w and l
-# Ring and tap transistors are drawn as 0.42 um fingers that netgen merges
-# back to the schematic's widths. Narrow fingers share their drains and fall in
-# the kit's narrow-width bins, which runs the ring about 7% faster than single
-# wide devices (standalone ring, ss, -40 C, 1.62 V) and keeps the extracted
-# core above 220 MHz.
-RING_P     = (0.42, 0.40)     # stage PMOS finger, four a stage
-RING_N     = (0.42, 0.40)     # stage NMOS finger, two a stage
-TAP_P      = (0.42, 0.15)     # tap PMOS finger, two a tap
-TAP_N      = (0.42, 0.15)     # tap NMOS
-STRIPS     = 2                # PMOS diffusion strips under the ring fingers
+# Ring fingers stay at 0.84 um. Fingers of 0.42 um fall in the kit's
+# narrow-width bins, whose wider process and temperature spread cost about
+# 12% of df/dV at ss, 105 C, 1.98 V for the same fastest corner.
+RING_P     = (0.84, 0.40)     # stage PMOS finger, two a stage
+RING_N     = (0.84, 0.40)     # stage NMOS finger, two a stage
+TAP_P      = (0.84, 0.15)     # tap PMOS
+TAP_N      = (0.84, 0.15)     # tap NMOS
+STRIPS     = 1                # PMOS diffusion strips under the ring fingers
 INPUT_P    = (0.84, 0.25)     # up-shifter input inverter
 INPUT_N    = (0.42, 0.15)
 PAIR_N     = (1.00, 0.15)     # up-shifter input pair
@@ -309,7 +307,7 @@ def implants(cell, x0, x1, n_low, p_high, p_bot=P_BOT):
 # The ring is folded, NAND, s2, s5, s3, s4, so no node spans the row, and every
 # node gets a track of the same length. The ring has a channel of its own, as
 # short as one pad level allows. Each stage is two fingers about its drain over
-# one NMOS and two PMOS strips, and shares a source with the tap of its input
+# one NMOS and one PMOS strip, and shares a source with the tap of its input
 # node; the pad between the tap and the stage is the node's input. Stages pair
 # up back to back on their outer sources.
 

@@ -38,34 +38,29 @@ logic in d_cosim through Verilator. No model figure exists yet.
 | --- | --- | --- | --- | --- |
 | function_typical: 1.70 V read after calibration, 0.5 us windows | at most 45 mV | WHOLE_TT | tt | extracted core and logic |
 | function_corners: the same at every corner | at most 45 mV | WHOLE_WORST | WHOLE_WHERE | extracted core and logic |
-| ring_frequency: 1.62 and 1.98 V, -40 and 105 C | 220 to 650 MHz | 248.5 to 629.2 MHz | ss_cold, ff_hot | extracted core |
-| noise: estimate from .noise at a 4 us window | at most 0.5 mV rms | 0.035 mV rms | tt | extracted ring, schematic held stage |
-| active_current: from VDD1, tt, 1.80 V | at most 150 uA | 96.0 uA | tt | extracted core |
+| ring_frequency: 1.62 and 1.98 V, -40 and 105 C | 220 to 650 MHz | 237.6 to 599.3 MHz | ss_cold, ff_hot | extracted core |
+| noise: estimate from .noise at a 4 us window | at most 0.5 mV rms | 0.030 mV rms | tt | extracted ring, schematic held stage |
+| active_current: from VDD1, tt, 1.80 V | at most 150 uA | 108.0 uA | tt | extracted core |
 | disabled_current: from VDD1, ff, 1.98 V, 105 C | at most 2 uA | 0.0003 uA | ff_hot | extracted core |
-| startup: enable to first full-swing shaper edge | at most 20 ns | 3.40 ns | ss_cold | extracted core |
+| startup: enable to first full-swing shaper edge | at most 20 ns | 3.51 ns | ss_cold | extracted core |
 | powerup: VDD1 current with the clean domain at 0 V | at most 2 uA | 0.53 uA | ss_cold | extracted core |
-| powerup_cross: VCAL current with both rails up | at most 0.1 uA | 0.0031 uA | ff_hot | extracted core |
+| powerup_cross: VCAL current with both rails up | at most 0.1 uA | 0.0038 uA | ff_hot | extracted core |
 | powerup_headers_off: largest Vsg of PA and PB | at most 0.3 V | 0.072 V | ss_cold | extracted core |
-| ring_dfdv: df/dV of the ring | at least 300 MHz/V | 292.8 MHz/V, missed | ss_cold, 105 C, 1.98 V | extracted core |
-| vss1_shift: VSS1 at 0 against 100 mV, as a reading shift | at most 0.95 mV | 0.0025 mV | ff_hot, -40 C, 1.62 V | extracted core |
+| ring_dfdv: df/dV of the ring | at least 300 MHz/V | 334.7 MHz/V | ss_cold, 105 C, 1.98 V | extracted core |
+| vss1_shift: VSS1 at 0 against 100 mV, as a reading shift | at most 0.95 mV | 0.0036 mV | tt, 105 C, 1.98 V | extracted core |
 | header_offset: PA against PB on one core, 30 samples, 3 sigma | -0.7 to 0.7 mV | HOFF | ff_hot | extracted core |
 | dc_accuracy, droop, calibration_time, model_agreement | see the limits file | not measured | | model not built yet |
 | logic_bench, reset_test, slack and routing rows | see the limits file | not measured | | not built yet |
 
-ring_dfdv is missed and stands open in signoff/pending. The ring's MIM load
-is set so that the fastest corner keeps 3.2% under 650 MHz, and at that speed
-the slow, hot corner at 1.98 V gives 292.8 MHz/V. The attempts are recorded
-in doc/failures.rst. The ring centre at tt, 1.80 V, 27 C is 403 MHz (active
-bench), with margins of 13.0% to 220 MHz and 3.2% to 650 MHz at the
-extremes. They are unequal because df/dV at ss, 105 C, 1.98 V rises with the
-ring's speed.
+The ring centre at tt, 1.80 V, 27 C is 391.6 MHz (active bench), with
+margins of 8.0% to 220 MHz and 7.8% to 650 MHz at the extremes.
 
 Figures printed beside these rows, gating nothing, are listed below.
 
 | Figure | Value | Where | Source |
 | --- | --- | --- | --- |
-| header_offset_nominal: offset without mismatch | -0.0005 to -0.00005 mV | every corner | extracted core |
-| noise_slow: held stage's input-referred noise, 1 kHz to 250 kHz | 0.081 mV rms (tt), 0.086 (ss_cold) | tt, ss_cold | schematic held stage |
+| header_offset_nominal: offset without mismatch | -0.0003 to 0.0002 mV | every corner | extracted core |
+| noise_slow: held stage's input-referred noise, 1 kHz to 250 kHz | 0.062 mV rms (tt), 0.063 (ss_cold) | tt, ss_cold | schematic held stage |
 
 The noise row follows the specification's method. The held stage's output
 noise over its edge rate is taken as edge jitter that adds from edge to edge
@@ -80,17 +75,18 @@ edge rates and df/dV come from the extracted ring.
 
 The drawn core passes `signoff run signoff/guasm_core.toml` (SIGNOFF PASS):
 zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS
-match of 79 devices and 9 ports in netgen, and core_frequency from 248.5 to
-629.2 MHz at the level shifter output on the extracted netlist. Its area
-(guasm_core.area_um2) is 1017 um2, and its extracted wiring 152 fF. The
-crossing corners of the specification were run once on the schematic, and
-doc/crossings.rst records them.
+match of 87 devices and 9 ports in netgen, and core_frequency from 237.6 to
+599.3 MHz at the level shifter output on the extracted netlist. Its area
+(guasm_core.area_um2) is 1017 um2, and its extracted wiring 151 fF. The
+crossing corners of the specification were run once on the extracted core,
+and doc/crossings.rst records them.
 
 ![Drawn core](doc/guasm_core_layout.png)
 
-The picture is made by `make plot`. PA and PB sit side by side at the top,
-mirrored about the core's axis with a dummy finger at each end, and the ring
-row lies below in its deep n-well tub with the five MIM loads above it.
+The picture is made by `make plot`. PA and PB sit in the middle, mirrored
+about the core's axis with a dummy finger at each end, below their
+up-shifters and gate drivers. The ring row lies at the bottom in its deep
+n-well tub, with the five MIM loads over it.
 
 ## 2. Operating conditions
 
