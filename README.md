@@ -28,16 +28,18 @@ Solid-State Circuits, vol. 42, no. 4, April 2007.
 
 The table below is the specification table of the `signoff run
 signoff/guasm.toml` made by `.ci/run` on a clean clone (SIGNOFF OPEN,
-RUNDATE, 8 cores). The core (headers, ring and level shifter) is
+2026-12-24, 8 cores). The core (headers, ring and level shifter) is
 simulated from its extracted layout, with Magic's capacitance-only
 extraction. The shaper and the kit cells around it are schematics, with
 junction areas and estimated wire loads. The whole-circuit rows run the
-logic in d_cosim through Verilator. No model figure exists yet.
+logic in d_cosim through Verilator. No model figure exists yet. Because the
+shaper and the kit cells are not drawn, signoff's own table labels these rows
+as schematic runs, although the core in them is the extracted one.
 
 | Row | Limit | Worst | Where | Source |
 | --- | --- | --- | --- | --- |
-| function_typical: 1.70 V read after calibration, 0.5 us windows | at most 45 mV | WHOLE_TT | tt | extracted core and logic |
-| function_corners: the same at every corner | at most 45 mV | WHOLE_WORST | WHOLE_WHERE | extracted core and logic |
+| function_typical: 1.70 V read after calibration, 0.5 us windows | at most 45 mV | 0.5 mV | tt | extracted core and logic |
+| function_corners: the same at every corner | at most 45 mV | 3.75 mV | ff_hot | extracted core and logic |
 | ring_frequency: 1.62 and 1.98 V, -40 and 105 C | 220 to 650 MHz | 237.6 to 599.3 MHz | ss_cold, ff_hot | extracted core |
 | noise: estimate from .noise at a 4 us window | at most 0.5 mV rms | 0.030 mV rms | tt | extracted ring, schematic held stage |
 | active_current: from VDD1, tt, 1.80 V | at most 150 uA | 108.0 uA | tt | extracted core |
@@ -48,7 +50,7 @@ logic in d_cosim through Verilator. No model figure exists yet.
 | powerup_headers_off: largest Vsg of PA and PB | at most 0.3 V | 0.072 V | ss_cold | extracted core |
 | ring_dfdv: df/dV of the ring | at least 300 MHz/V | 334.7 MHz/V | ss_cold, 105 C, 1.98 V | extracted core |
 | vss1_shift: VSS1 at 0 against 100 mV, as a reading shift | at most 0.95 mV | 0.0036 mV | tt, 105 C, 1.98 V | extracted core |
-| header_offset: PA against PB on one core, 30 samples, 3 sigma | -0.7 to 0.7 mV | HOFF | ff_hot | extracted core |
+| header_offset: PA against PB on one core, 30 samples, 3 sigma | -0.7 to 0.7 mV | -0.059 to 0.065 mV | ff_hot | extracted core |
 | dc_accuracy, droop, calibration_time, model_agreement | see the limits file | not measured | | model not built yet |
 | logic_bench, reset_test, slack and routing rows | see the limits file | not measured | | not built yet |
 
@@ -123,18 +125,22 @@ sizing tables, and `bash .ci/run` is the CI job.
 ## 5. Run times
 
 The times below were measured on this machine (8 cores, one thread for each
-ngspice run) in the CI run of section 1, except the one run alone.
+ngspice run) in the CI run of section 1, on a clean clone with an empty HOME.
 
 | Run | Time |
 | --- | --- |
-| Whole circuit, tt (6 us transient) | 9.4 min |
-| Whole circuit, ss_cold | 9.2 min |
-| Whole circuit, ff_hot | 9.7 min |
-| Whole circuit, ff_hot, run alone | 8.9 min |
-| Whole `.ci/run`, with `signoff run` and no planted faults yet | 10.0 min (47 min of CPU) |
+| Whole circuit on the extracted core, tt (6 us transient) | 9.0 min |
+| Whole circuit on the extracted core, ss_cold | 8.5 min |
+| Whole circuit on the extracted core, ff_hot | 9.5 min |
+| Header offset bench, one sample at ff_hot | 17 to 18 s of analysis |
+| `signoff run signoff/guasm.toml`, spec check | 9.5 min |
+| `signoff run signoff/guasm.toml`, ring load fault | 2.2 min |
+| `signoff run signoff/guasm_core.toml`, whole | under 1 min |
+| Whole `.ci/run` | 12.7 min |
 
-The job was not timed on 2 cores. Its 47 minutes of CPU time put it near
-25 minutes there.
+The job was not timed on 2 cores. By estimate from these times, the three
+whole-circuit runs take two rounds there (about 19 minutes) and the other
+runs about 44 minutes of CPU, so the job should take about 40 minutes.
 
 ## 6. Repository
 
