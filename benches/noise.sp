@@ -105,6 +105,7 @@ echo "stages = 5"
 noise v(trip_out) vtrip dec 20 1k 250k
 setplot noise4
 let slow_noise_mv_rms = inoise_total * 1e3
-print slow_noise_mv_rms
+let slow_stage_noise_v = onoise_total
+print slow_noise_mv_rms slow_stage_noise_v
 .endc
 .end

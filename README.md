@@ -66,9 +66,12 @@ Figures printed beside these rows, gating nothing, are listed below.
 
 The noise row follows the specification's method. The held stage's output
 noise over its edge rate is taken as edge jitter that adds from edge to edge
-over the window. Most of that total lies below 1/T of the window, where a
-slow offset on a node moves its rising and falling crossings in opposite
-directions and cancels over a period, so the row overstates that part. A
+over the window. Much of the stage's output noise lies below 1/T of the
+window (4.1 of 6.5 mV rms between 1 kHz and 250 kHz at tt, 5.2 of 5.6 mV
+rms at ss_cold, printed by the noise bench as slow_stage_noise_v and
+stage_noise_v). There a slow offset on a node moves its rising and falling
+crossings in opposite directions and cancels over a period, so the row
+overstates that part. A
 slow offset at a stage's input shifts its delay as a supply change does,
 so noise_slow counts the stage's input-referred noise from 1 kHz to 1/T one
 to one as a supply error of one stage. The held stage is the schematic's,
@@ -95,8 +98,8 @@ n-well tub, with the five MIM loads over it.
 VCAL must stay 1.62 to 1.98 V above VSS1 whenever VDD1 is up, because PB's
 well and gate driver are on VCAL. With the clean domain absent while VDD1
 is at 1.98 V and VSS1 is 100 mV above vss, each up-shifter's power-up pull
-PMOS (gate at vdd) holds 2.08 V across its oxide, 0.1 V more than the 1.98 V
-that every other device of the core sees. The headers stay off in that case
+PMOS (gate at vdd) holds 2.08 V across its oxide, 0.1 V more than the
+sensed maximum of 1.98 V that the design holds to elsewhere. The headers stay off in that case
 (powerup rows at ff_hot).
 
 ## 3. Sign-off
