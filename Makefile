@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all deps cosim gds plot sim test pytest signoff tables crossings lint synth clean
+.PHONY: all deps cosim gds plot sweep curves sim test pytest signoff tables crossings lint synth clean
 
 all: cosim gds
 
@@ -27,6 +27,19 @@ gds: deps
 # Layout picture for the documents
 plot: gds
 	$(PYEXE) layout/plot_layout.py build/gds/guasm_core.gds doc/guasm_core_layout.png
+
+# Model fitted at every corner, then the reading from 1.62 to 1.98 V in
+# 10 mV steps and a droop trace, outside CI
+SWEEP := build/signoff/sweep
+
+sweep: cosim gds
+	signoff sim signoff/guasm.toml model --samples 0 -j 3 --out $(SWEEP)
+	$(PYTHON) model/sweep.py $(SWEEP)
+
+# Datasheet curves from the sweep's runs
+curves: deps
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) doc/plots.py $(SWEEP)
 
 # Whole circuit at one corner
 sim: cosim gds

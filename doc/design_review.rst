@@ -10,10 +10,10 @@ The plan was reviewed before design by reviewers who had only the
 requirements and the plan, and then changed. A second review of the plan
 added three cases (R1 to R3). A third review, of the well plan that moves
 every NMOS body outside the ring onto the substrate and of the plan for the
-drawn core and the model, added five more (W1 to W5). Each finding is listed below with its failing
-case, severity, fix and the test or run that covers it. Where that test comes
-with a part not yet built, the entry says so, and the part stands on the open
-list (signoff/pending).
+drawn core and the model, added five more (W1 to W5). Each finding is
+listed below with its failing case, severity, fix and the test or run that
+covers it. Every covering test runs in ``signoff run signoff/guasm.toml``
+unless the entry names a run outside CI.
 
 1. Findings
 ===========
@@ -45,9 +45,9 @@ The findings are listed in the order of the review.
      - The ring runs without a stop through all three levels. Every count is
        the difference of two synchronised samples. The first read window
        after a header change is discarded.
-     - function_typical and function_corners (whole bench). calibration_time
-       and the logic bench check of C_k W_r / W_c come with the model and the
-       logic bench (not built yet).
+     - function_typical and function_corners (whole bench), calibration_time
+       (model bench), and the logic bench's calibration_count_ratio check,
+       which holds C_k W_r / W_c within one count of N at equal ring periods
    * - DR3
      - With the calibration source at 0 V during measurement, PB conducts
        backwards and VR sits near 0.9 V.
@@ -60,23 +60,26 @@ The findings are listed in the order of the review.
      - A 100 mV droop from 1.62 V left the sensed range at ss_cold.
      - Serious
      - The step falls inside 1.62 to 1.98 V and touches the corner's supply.
-     - droop (model, not built yet)
+     - droop at every corner (model bench), with the step of each corner
+       (1.80 to 1.70 V, 1.72 to 1.62 V, 1.98 to 1.88 V) at eight phases of
+       the read window
    * - DR5
      - A carry registered between nibbles makes the Gray copy change several
        bits at once.
      - Serious
      - The binary count is exact on every cycle, with carries precomputed one
        count early.
-     - RTL testbench (tb/guasm_rtl_tb.sv, run by pytest) checks one Gray bit
-       and an exact binary count on every ring edge. The logic bench around
-       the model is not built yet.
+     - The logic bench's gray_one_bit_per_edge and window_counts_match_ring
+       checks on every ring edge, through two 16-bit wraps, and the planted
+       Gray decode fault, which the logic bench catches. The RTL testbench
+       makes the same edge checks with a behavioural ring.
    * - DR6
      - Gray bus skew of one ring period moved each sample by up to 0.7
        period (4.2 mV at ff_hot).
      - Serious
      - Skew into the first synchroniser flops held within 0.2 ns by a
        maximum and minimum delay on the crossing, budgeted at 0.3 mV.
-     - Gray skew row of the flow (not built yet)
+     - gray_skew, a project row printed by the flow bench
    * - DR7
      - With the clean domain absent, up-shifters power up at random: both
        headers on (about 0.9 mA), or the ring running while disabled.
@@ -90,35 +93,41 @@ The findings are listed in the order of the review.
      - Serious
      - ring_clk is constrained at the ring's own maximum for each library,
        with the shaper's worst duty in the waveform.
-     - Setup and hold rows of the flow (not built yet). The ring bench gives
-       the ss maximum (417 MHz at ss, 1.98 V, -40 C on the schematic).
+     - setup_slack_slow, hold_slack_slow, setup_slack_fast and
+       hold_slack_fast (flow bench), each library timed with its own ring_clk
+       period. The ring bench gives the ss maximum (432.6 MHz at ss, 1.98 V,
+       -40 C on the extracted core).
    * - DR9
      - A header fault aimed at the 90-run mismatch row would add about 45
        minutes to CI.
      - Serious
-     - The header fault is aimed at dc_nominal, a typical-corner row.
-     - dc_nominal and the recorded CI time (the fault and the row come with
-       the model)
+     - The header fault is aimed at a typical-corner row of one model run,
+       header_offset_model (see W2), never at the mismatch row.
+     - The header_width fault in ``signoff run`` (one model run at tt), and
+       the CI time recorded in the README
    * - DR10
      - The DC budget used the typical current, and left out the model fit.
      - Serious
      - Every term at its worst corner, the fit residual held to 0.02%, df/dV
        of at least 300 MHz/V.
-     - dc_accuracy, dc_nominal and model_agreement (model, not built yet).
-       ring_dfdv holds df/dV on transistors now.
+     - dc_accuracy (30 samples at each corner), dc_nominal and
+       model_agreement (model bench), the fit residual that the model bench
+       prints (fit_residual_pct), and ring_dfdv on transistors
    * - DR11
      - Model agreement judged the model on its own training points.
      - Serious
      - Fit on a grid that leaves out 1.62, 1.80 and 1.98 V, and print the
        largest held-out error at the read voltages.
-     - model_agreement and the model bench (not built yet)
+     - model_agreement (fresh runs at 1.62, 1.80 and 1.98 V) and model_shape
+       (held-out runs at every calibration and read voltage, both headers)
    * - DR12
      - At 171 MHz/V one count at 4 us is 1.46 mV, so count dither alone
        exceeds the noise limit.
      - Minor
      - df/dV of at least 300 MHz/V at every corner, with the dither stated
        beside the noise row.
-     - ring_dfdv at every corner and condition of the ring bench
+     - ring_dfdv at every corner and condition of the ring bench, and the
+       logic bench's reading_dither check (16 readings of a steady input)
    * - DR13
      - The tap's high level is 2.08 V above vss at ff_hot, above what the
        rest of the design respects.
@@ -134,14 +143,15 @@ The findings are listed in the order of the review.
        reading_valid strobing.
      - Minor
      - Readings clamp at zero, and a zero count sets cal_error.
-     - RTL testbench with a stopped ring, before and during measurement. The
-       logic bench around the model is not built yet.
+     - The logic bench's dead_ring_from_reset, ring_dies_in_calibration,
+       ring_dies_in_measurement and clamp_at_zero checks, and the RTL
+       testbench
    * - DR15
      - A stuck calibration source passes C1 < C2 < C3 with counts one apart.
      - Minor
      - Each step must be at least C_k/25.
-     - RTL testbench with a stuck source. The logic bench around the model is
-       not built yet.
+     - The logic bench's stuck_source check (a source stuck at 1.80 V and one
+       creeping 1 mV a level), and the RTL testbench
    * - DR16
      - At ff, 105 C with VDD1 at 1.62 V and VCAL at 1.98 V the off header can
        conduct backwards and lower C3.
@@ -160,8 +170,8 @@ The findings are listed in the order of the review.
      - read_window is latched at every window start. A change reruns the
        slope divisions from the stored counts and withholds reading_valid
        until they match.
-     - RTL testbench, 400 to 50 and 25 cycles without recalibration. The
-       logic bench around the model is not built yet.
+     - The logic bench's read_window_change check (400 to 50 cycles without
+       recalibration), and the RTL testbench (400 to 50 and 25 cycles)
    * - R2
      - No row limits the model's shape error, so a fit 0.5% off at 1.70 V can
        hide 3.7 mV of curvature while dc_accuracy and model_agreement pass.
@@ -169,7 +179,7 @@ The findings are listed in the order of the review.
      - A project row at every corner: the model's frequency error against
        held-out extracted runs, at all calibration and read voltages and in
        both header modes, at most 0.02%.
-     - Model row (not built yet)
+     - model_shape at every corner (model bench)
    * - R3
      - No bench moves VSS1 between calibration and reading, so an error from
        ground shift is calibrated out.
@@ -179,8 +189,9 @@ The findings are listed in the order of the review.
        the resolution of the ring bench. A model
        row calibrates at one VSS1 and reads at the other.
      - vss1_shift (ring bench, every corner and condition, at most 0.95 mV,
-       the margin left in the DC budget). The model row comes with the model
-       (not built yet).
+       the margin left in the DC budget), and vss1_cross (model bench, every
+       corner, calibration at one end of VSS1 and readings at the other, both
+       ways)
    * - W1
      - Each of the 93 model runs behind dc_accuracy made its own fit grid,
        held-out, drift and VSS1 points, 150 to 200 s of CPU a run, about
@@ -190,8 +201,8 @@ The findings are listed in the order of the review.
        drift and VSS1 points. Each sampled run simulates PB at the three
        calibration levels and PA at the four read voltages in one stepped
        transient of one core.
-     - The model bench's per-run times and the CI time in the README. Both
-       come with the model, which is not built yet.
+     - The model bench's own CPU time (spice_cpu_s, printed by every run) and
+       the CI time in the README
    * - W2
      - With every bench on the extracted core, a header fault in the netlist
        alone only trips LVS, and a one-finger slip moves dc_nominal by about
@@ -200,16 +211,16 @@ The findings are listed in the order of the review.
      - The planted fault halves PB's finger width in both the layout script
        and the netlist, and is aimed at header_offset_model (the model's
        fitted PA to PB offset at tt, at most 0.7 mV).
-     - That fault in ``signoff run``. The row and the fault come with the
-       model, which is not built yet.
+     - The header_width fault in ``signoff run``, caught by
+       header_offset_model
    * - W3
      - With the clean domain absent at ff_hot, each up-shifter's power-up
        pull PMOS (gate at vdd) holds VDD1 over vss, 2.08 V, across its
        oxide.
      - Minor
      - The condition (clean domain absent while VDD1 is at 1.98 V and VSS1
-       100 mV high) is stated in the README's operating conditions, and will
-       be in the datasheet. No circuit change.
+       100 mV high) is stated in the datasheet (section 3.4) and the README.
+       No circuit change.
      - powerup, powerup_cross and powerup_headers_off at ff_hot show that the
        headers stay off. No check limits the oxide voltage itself.
    * - W4

@@ -210,3 +210,165 @@ wider.
 0.84 um on both sides, and the MIM side 1.76 um, which puts the margins at
 8.0% to 220 MHz and 7.8% to 650 MHz and df/dV at 334.7 MHz/V. The NMOS is
 twice as wide as before, so the active current at tt rose from 96 to 108 uA.
+
+11. Calibration near its 30 us limit at 8 us windows
+====================================================
+
+With 8 us calibration windows the logic took 29.41 us from reset release to
+cal_done at settle = 100, which leaves 0.59 us to the 30 us limit (Icarus,
+behavioural ring, enable high through reset).
+
+*Cause.* After the 1.98 V window the converter ran all four divisions one
+quotient bit a cycle, 214 cycles in all, where the budget allows 0.6 us.
+
+*Fix.* Three changes shorten the converter, and its fixed-point formulas are
+unchanged:
+
+- The divider retires two quotient bits a cycle. It tries one, two and three
+  times the divisor side by side and keeps the largest that fits, so a cycle
+  holds one subtraction and a select. Two chained subtractions made the
+  divider the longest path at ss_n40C_1v60 in a trial run of the stock flow.
+- Only the quotient bits that are kept are computed (18 for an offset, 28 for
+  a slope). The dividend above them is compared with the divisor once, and an
+  overflow saturates the result as the unused bits did before.
+- The lower segment's offset and slope are solved while the 1.98 V window is
+  counted, so only the upper segment's jobs follow it.
+
+The times from reset release to cal_done are given in the following table
+(cal_window = 800).
+
+.. list-table::
+   :header-rows: 1
+
+   * - settle (cycles)
+     - Before (us)
+     - After (us)
+   * - 50
+     - 27.91
+     - 26.23
+   * - 100
+     - 29.41
+     - 27.73
+
+The RTL testbench requires at most 3 x (cal_window + settle) + 100 cycles,
+28.0 us at settle = 100, and compares every reading with a fixed-point
+reference of the converter's formulas, which the readings of the old
+converter also matched exactly.
+
+12. Model bench over its CPU budget
+===================================
+
+The first model bench timed four ring periods at each of 26 points after a
+2 ns settle. Its nominal run took 71 s of CPU at tt against the 60 s that
+architecture section 7 allows (model bench run by hand at tt, extracted
+core). A stepped transient ran at only about 6 ns of simulated time a
+second, against about 20 ns for the header offset bench.
+
+*Cause.* The calibration source's 1 nH rings with the capacitance of the
+VCAL pin at several GHz and holds the time step down, even while PB is off.
+Without the inductor the same points ran 3.4 times faster, but the PA
+frequency moved by up to 0.05%, because the off header's capacitance then
+decouples VR to a stiff rail. The inductor is part of the calibration
+source that architecture section 8 names, so it stays.
+
+*Fix.* Three periods after a 1.2 ns settle, each point held only as long as
+the slowest ring of its process needs, the parser checking that every timed
+window closes inside its own point. Three periods agree with eight within
+0.003% at ss_cold. The nominal run takes 58 to 60 s of CPU at every corner
+and a mismatch sample 15 s (signoff sim, 2026-12-24).
+
+13. Model shape error near 0.02% at ss_cold and ff_hot
+======================================================
+
+The first model fitted one cubic in the ring rail for both headers, with
+each header's drop as I x rho / (V - VTP). Its largest error against the
+held-out extracted runs was 0.0093% at tt, 0.0153% at ss_cold and 0.0199% at
+ff_hot, against the 0.02% of the model_shape row (signoff sim of the model
+bench, 2026-12-24, extracted core).
+
+*Cause.* Two causes, one at each end. At ff_hot the two headers differ by
+about 0.03% at equal rail voltage, because VDD1 is stiff while VCAL comes
+through 5 ohm and 1 nH and VR ripples differently. At ss_cold the ring runs
+near its threshold and a cubic leaves about 0.01% of curvature (a quartic
+through all 22 points fits to 0.002 to 0.007%).
+
+*Fix.* Each header has its own quartic in its rail, fitted by least squares
+on six grid points a header (1.58 to 2.02 V, none at a calibration or read
+voltage). The held-out error is now 0.0034% at tt, 0.0060% at ss_cold and
+0.0024% at ff_hot. A mismatch sample's seven points give a curve through
+each of its own points.
+
+14. Logic timing missed at the slow library
+===========================================
+
+A trial run of the stock OpenROAD flow up to clock-tree synthesis, at
+sky130_fd_sc_hd__ss_n40C_1v60 with a 5% derate, needed about 24.5 ns for the
+10 ns clk with the kit's full-adder cells and 15.5 ns without them. The worst
+paths were the converter's rounding and limit (about -14 ns), the
+sequencer's next state behind the calibration check (-11 to -14 ns) and the
+divider's operands (-11.8 ns).
+
+*Cause.* Each of those paths held two or three carry chains of 16 to 30 bits
+in one cycle. A reading added 28 bits a multiplier step, then subtracted the
+offset, compared the two excesses and added MIDSCALE in its last cycle. The
+check formed the count step and 25 times it in front of the next state, and
+a divider job formed the count step, 45 x C2 and three times a 29-bit
+divisor in front of the divider. At the slow library a carry costs about
+0.6 ns a bit without full-adder cells and 1 ns with them, so one 16-bit
+subtraction fills most of the period.
+
+*Fix.* No clk path holds a carry chain longer than 17 bits, and most hold 8.
+
+- The multiplier lanes keep floor(N x slope / 2^j) as a sum word and a
+  carry word, so a step is a row of full adders. Each cycle takes two
+  multiplier bits.
+- The slope is formed as floor(floor(1440 x 2^18 x Wc / Wr) / D), which
+  equals the old quotient exactly and keeps every divisor within 16 bits.
+  The product Wr x D is no longer formed, and the divider is back to one
+  quotient bit a cycle on a 17-bit subtraction.
+- Count steps, 45 x C2 and 45 x Wc, both levels and their comparison, the
+  slope comparison and the calibration check come from settling adders.
+  These register 8-bit chunks with their carries, on operands that hold
+  still while the chain settles. The check's verdicts are read at the end
+  of each half of a longer CHECK state, which the converter's upper jobs
+  outlast in any case.
+- The read length test and the settle port are registered, convert no
+  longer depends on enable, and enable and recalibrate are applied after
+  the sequencer's next state and the controls decoded from it.
+
+The figures before and after the change are given in the following table.
+Slacks are at sky130_fd_sc_hd__ss_n40C_1v60 and clk at 10 ns, with a 5%
+derate. Synthesis is the stock flow with the project's flow settings, timed
+with ideal clocks. The clock-tree figures come from the same flow taken
+through clock-tree synthesis with its default repair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Worst clk setup slack after synthesis
+     - -4.95 ns, multiplier lane 2
+     - +1.36 ns, recalibrate port to the window start
+   * - Worst clk setup slack between registers after synthesis
+     - -4.95 ns
+     - +1.96 ns, calibration check
+   * - Worst clk setup slack after clock-tree synthesis
+     - -5.68 ns, multiplier lane 2
+     - +1.41 ns, count window subtraction
+   * - Cells after synthesis
+     - 5509
+     - 5644
+   * - Calibration time at settle = 50, RTL testbench
+     - 26.21 us
+     - 26.32 us
+   * - Cycles from window_done to reading_valid
+     - 18
+     - 16
+
+Every reading of the new converter equals the old one's in about 88,000 random
+cases, edge values of counts and lengths included. The RTL testbench now
+also requires a reading within 22 cycles of its window. With the kit's
+full-adder cells the count window's 16-bit subtraction alone needs about
+14 ns, so the flow must not map adders to them.

@@ -605,16 +605,16 @@ def header_row():
     return cell
 
 
-def header_array(cell):
-    """PA: eight fingers between two dummies on one diffusion, drains at VR."""
+def header_array(cell, finger):
+    """Eight fingers between two dummies on one diffusion, drains at VR."""
     width = 2 * SD_END + (FINGERS + 2) * L_HEADER + (FINGERS + 1) * SD_MID
     left = PA_RIGHT - width
-    top = W_HEADER
+    top = finger
     columns = [("m1", None)] * (FINGERS + 3)
     drains = list(range(2, FINGERS + 1, 2))
     for index in drains:
         columns[index] = ("m1", (-0.75, top))
-    gates, centres, _ = mos(cell, left, 0.0, W_HEADER, L_HEADER, columns, fingers=FINGERS + 2)
+    gates, centres, _ = mos(cell, left, 0.0, finger, L_HEADER, columns, fingers=FINGERS + 2)
     active = gates[1:-1]
 
     # gate bar over the fingers
@@ -643,8 +643,8 @@ def header_array(cell):
     rect(cell, MET1, centres[drains[0]] - 0.13, -0.75, 0.0, -0.45)
     via1(cell, 0.0, -0.60, vertical=False)
     sources = [centre for index, centre in enumerate(centres) if index not in drains]
-    track(cell, W_HEADER / 2, sources)
-    wire(cell, MET2, [(centres[-1], W_HEADER / 2), (centres[-1], ROW_TOP - MID_P)], 0.26)
+    track(cell, finger / 2, sources)
+    wire(cell, MET2, [(centres[-1], finger / 2), (centres[-1], ROW_TOP - MID_P)], 0.26)
     via1(cell, centres[-1], ROW_TOP - MID_P)
 
     # gate wire up to the driver
@@ -654,9 +654,9 @@ def header_array(cell):
     rect(cell, PSDM, left - 0.125, -0.125, PA_RIGHT + 0.125, top + 0.125)
 
 
-def header_half():
-    cell = gdstk.Cell("header_half")
-    header_array(cell)
+def header_half(name, finger):
+    cell = gdstk.Cell(name)
+    header_array(cell, finger)
     cell.add(gdstk.Reference(header_row(), (0, ROW_TOP), x_reflection=True))
     return cell
 
@@ -701,9 +701,10 @@ def core():
     via1(cell, x_enable + 0.30, MID_P)
 
     # headers
-    half = header_half()
-    cell.add(gdstk.Reference(half, (0, Y_HEADER)))
-    cell.add(gdstk.Reference(half, (0, Y_HEADER), rotation=3.141592653589793, x_reflection=True))
+    pa = header_half("header_pa", W_HEADER)
+    pb = header_half("header_pb", W_HEADER)
+    cell.add(gdstk.Reference(pa, (0, Y_HEADER)))
+    cell.add(gdstk.Reference(pb, (0, Y_HEADER), rotation=3.141592653589793, x_reflection=True))
     cell.flatten()
 
     # VR from the headers' drain bus into the tub

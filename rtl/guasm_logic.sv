@@ -36,6 +36,7 @@ module guasm_logic (
   logic [12:0] running_length;
   logic        measuring;
   logic        converter_active;
+  logic        converter_upper;
   logic        converter_ready;
   logic        convert;
   logic [15:0] cal_count_1;
@@ -99,6 +100,7 @@ module guasm_logic (
     .cal_error         (cal_error),
     .measuring         (measuring),
     .converter_active  (converter_active),
+    .converter_upper   (converter_upper),
     .convert           (convert),
     .cal_count_1       (cal_count_1),
     .cal_count_2       (cal_count_2),
@@ -113,6 +115,7 @@ module guasm_logic (
     .clk           (clk),
     .rst_n         (reset_n),
     .active        (converter_active),
+    .upper_known   (converter_upper),
     .cal_count_1   (cal_count_1),
     .cal_count_2   (cal_count_2),
     .cal_count_3   (cal_count_3),

@@ -27,6 +27,7 @@ module guasm_sequencer (
   output logic        cal_error,
   output logic        measuring,
   output logic        converter_active,
+  output logic        converter_upper,
   output logic        convert,
   output logic [15:0] cal_count_1,
   output logic [15:0] cal_count_2,
@@ -39,7 +40,8 @@ module guasm_sequencer (
   localparam logic [10:0] PIPELINE     = 11'd3;
   localparam logic [10:0] CLEAR_CYCLES = 11'd6;
   localparam logic [10:0] SWAP_CYCLES  = 11'd2;
-  localparam logic [10:0] CHECK_CYCLES = 11'd2;
+  localparam logic [10:0] CHECK_HALF   = 11'd16;
+  localparam logic [10:0] CHECK_CYCLES = 11'd2 * CHECK_HALF;
 
   typedef enum logic [3:0] {
     IDLE,
@@ -63,103 +65,169 @@ module guasm_sequencer (
   logic [1:0]  level_next;
   logic        recalibrate_last;
   logic        recalibrate_rise;
+  logic        load_length;
   logic        discard;
 
-  assign settle_cycles    = {1'b0, settle} + PIPELINE;
   assign recalibrate_rise = recalibrate && !recalibrate_last;
 
   // ---------------------------------------------------------------------------
   //  Calibration count check
   // ---------------------------------------------------------------------------
 
-  // CHECK takes two cycles, the lower segment first.
-  logic [15:0] lower;
-  logic [15:0] upper;
-  logic [15:0] step;
-  logic [20:0] step_x25;
+  // A segment fails on a zero lower count, an upper count that does not
+  // rise above it, or a step below a 25th of it. The check is a chain of
+  // settling adders, fed with the lower segment for the first half of CHECK
+  // and the upper one for the second. Its counts hold still through CHECK
+  // and the chain settles within 14 cycles, so a verdict is read on the
+  // last cycle of its half.
+  logic        check_upper_segment;
+  logic [15:0] check_lower;
+  logic [15:0] check_upper;
+  logic [16:0] check_difference;
+  logic [18:0] check_step_x5;
+  logic [20:0] check_step_x25;
+  logic [21:0] check_margin;
+  logic        check_flat;
   logic        check_fault;
+  logic [20:0] unused_check_margin;
 
-  assign lower       = timer[0] ? cal_count_1 : cal_count_2;
-  assign upper       = timer[0] ? cal_count_2 : cal_count_3;
-  assign step        = upper - lower;
-  assign step_x25    = {5'd0, step} + {1'b0, step, 4'd0} + {2'd0, step, 3'd0};
-  assign check_fault = lower == 16'd0 || upper <= lower
-                     || step_x25 < {5'd0, lower};
+  assign check_upper_segment = timer < CHECK_HALF;
+
+  guasm_settling_adder #(.WIDTH(17)) check_step_adder (
+    .clk (clk), .rst_n (rst_n), .a ({1'b0, check_upper}), .b (~{1'b0, check_lower}),
+    .carry_in (1'b1), .sum (check_difference)
+  );
+
+  guasm_settling_adder #(.WIDTH(19)) check_x5_adder (
+    .clk (clk), .rst_n (rst_n), .a ({3'b000, check_difference[15:0]}),
+    .b ({1'b0, check_difference[15:0], 2'b00}), .carry_in (1'b0), .sum (check_step_x5)
+  );
+
+  guasm_settling_adder #(.WIDTH(21)) check_x25_adder (
+    .clk (clk), .rst_n (rst_n), .a ({2'b00, check_step_x5}), .b ({check_step_x5, 2'b00}),
+    .carry_in (1'b0), .sum (check_step_x25)
+  );
+
+  guasm_settling_adder #(.WIDTH(22)) check_margin_adder (
+    .clk (clk), .rst_n (rst_n), .a ({1'b0, check_step_x25}), .b (~{6'd0, check_lower}),
+    .carry_in (1'b1), .sum (check_margin)
+  );
+
+  assign unused_check_margin = check_margin[20:0];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      check_lower <= '0;
+      check_upper <= '0;
+      check_flat  <= 1'b0;
+      check_fault <= 1'b0;
+    end else begin
+      check_lower <= check_upper_segment ? cal_count_2 : cal_count_1;
+      check_upper <= check_upper_segment ? cal_count_3 : cal_count_2;
+      check_flat  <= check_lower == 16'd0 || check_difference[16]
+                  || check_difference[15:0] == 16'd0;
+      check_fault <= check_flat || check_margin[21];
+    end
+  end
 
   // ---------------------------------------------------------------------------
   //  Next state
   // ---------------------------------------------------------------------------
 
-  always_comb begin
-    state_next   = state;
-    timer_next   = (timer == 11'd0) ? 11'd0 : timer - 11'd1;
-    level_next   = level;
-    window_start = 1'b0;
-    convert      = 1'b0;
+  // The running next state assumes enable high and no restart. enable and
+  // recalibrate are applied after it, and after the controls decoded from
+  // it, so both ports reach every register through a gate or two.
+  state_t      state_run;
+  logic [10:0] timer_run;
+  logic [10:0] timer_down;
+  logic [1:0]  level_run;
+  logic        load_run;
+  logic        start_run;
+  logic        restart;
 
+  assign timer_down = (timer == 11'd0) ? 11'd0 : timer - 11'd1;
+  assign restart    = state == IDLE || recalibrate_rise;
+
+  always_comb begin
+    state_run = state;
+    timer_run = timer_down;
+    level_run = level;
+    load_run  = 1'b0;
+    start_run = 1'b0;
+
+    case (state)
+      CLEAR:
+        if (timer == 11'd0) begin
+          state_run = CAL_SETTLE;
+          timer_run = settle_cycles;
+        end else begin
+          load_run = 1'b1;
+        end
+
+      CAL_SETTLE:
+        if (timer == 11'd0) begin
+          start_run = 1'b1;
+          state_run = CAL_WINDOW;
+        end
+
+      CAL_WINDOW:
+        if (window_done) begin
+          if (level == 2'd3) begin
+            state_run = CHECK;
+            timer_run = CHECK_CYCLES - 11'd1;
+          end else begin
+            level_run = level + 2'd1;
+            state_run = CAL_SETTLE;
+            timer_run = settle_cycles;
+          end
+        end
+
+      CHECK:
+        if (check_fault && (timer == CHECK_HALF || timer == 11'd0))
+          state_run = FAULT;
+        else if (timer == 11'd0)
+          state_run = SOLVE;
+
+      SOLVE:
+        if (converter_ready) begin
+          state_run = SWAP;
+          timer_run = SWAP_CYCLES - 11'd1;
+        end
+
+      SWAP:
+        if (timer == 11'd0) begin
+          state_run = READ_SETTLE;
+          timer_run = settle_cycles;
+        end
+
+      READ_SETTLE:
+        if (timer == 11'd0) begin
+          start_run = 1'b1;
+          state_run = READ;
+        end
+
+      default: ;
+    endcase
+  end
+
+  always_comb begin
     if (!enable) begin
       state_next = IDLE;
-    end else if (state == IDLE || recalibrate_rise) begin
+      timer_next = timer_down;
+      level_next = level;
+    end else if (restart) begin
       state_next = CLEAR;
       timer_next = CLEAR_CYCLES - 11'd1;
       level_next = 2'd1;
     end else begin
-      case (state)
-        CLEAR:
-          if (timer == 11'd0) begin
-            state_next = CAL_SETTLE;
-            timer_next = settle_cycles;
-          end
-
-        CAL_SETTLE:
-          if (timer == 11'd0) begin
-            window_start = 1'b1;
-            state_next   = CAL_WINDOW;
-          end
-
-        CAL_WINDOW:
-          if (window_done) begin
-            if (level == 2'd3) begin
-              state_next = CHECK;
-              timer_next = CHECK_CYCLES - 11'd1;
-            end else begin
-              level_next = level + 2'd1;
-              state_next = CAL_SETTLE;
-              timer_next = settle_cycles;
-            end
-          end
-
-        CHECK:
-          if (check_fault)
-            state_next = FAULT;
-          else if (timer == 11'd0)
-            state_next = SOLVE;
-
-        SOLVE:
-          if (converter_ready) begin
-            state_next = SWAP;
-            timer_next = SWAP_CYCLES - 11'd1;
-          end
-
-        SWAP:
-          if (timer == 11'd0) begin
-            state_next = READ_SETTLE;
-            timer_next = settle_cycles;
-          end
-
-        READ_SETTLE:
-          if (timer == 11'd0) begin
-            window_start = 1'b1;
-            state_next   = READ;
-          end
-
-        READ:
-          convert = window_done && !discard && window_count != 16'd0;
-
-        default: ;
-      endcase
+      state_next = state_run;
+      timer_next = timer_run;
+      level_next = level_run;
     end
   end
+
+  assign load_length  = enable && (restart || load_run);
+  assign window_start = enable && !restart && start_run;
 
   // ---------------------------------------------------------------------------
   //  Header and source controls
@@ -167,39 +235,59 @@ module guasm_sequencer (
 
   // Every control is registered from the next state. Only SWAP and CLEAR
   // lie between the two header states, so the headers are never on together.
+  // A restart enters CLEAR with the counter held clear and cal_req at 1.62 V.
+  logic       sel_cal_run;
+  logic       sel_vdd1_run;
+  logic       clear_run;
+  logic [1:0] cal_req_run;
   logic       sel_cal_next;
   logic       sel_vdd1_next;
   logic       clear_next;
   logic [1:0] cal_req_next;
 
   always_comb begin
-    sel_cal_next  = 1'b0;
-    sel_vdd1_next = 1'b0;
-    clear_next    = 1'b0;
-    cal_req_next  = 2'd0;
-    case (state_next)
+    sel_cal_run  = 1'b0;
+    sel_vdd1_run = 1'b0;
+    clear_run    = 1'b0;
+    cal_req_run  = 2'd0;
+    case (state_run)
       IDLE, FAULT:
-        clear_next = 1'b1;
+        clear_run = 1'b1;
       CLEAR: begin
-        clear_next   = timer_next >= 11'd2;
-        cal_req_next = level_next;
+        clear_run   = timer_run >= 11'd2;
+        cal_req_run = level_run;
       end
       CAL_SETTLE, CAL_WINDOW, CHECK, SOLVE: begin
-        sel_cal_next = 1'b1;
-        cal_req_next = level_next;
+        sel_cal_run = 1'b1;
+        cal_req_run = level_run;
       end
       READ_SETTLE, READ:
-        sel_vdd1_next = 1'b1;
+        sel_vdd1_run = 1'b1;
       default: ;
     endcase
   end
 
+  assign sel_cal_next  = enable && !restart && sel_cal_run;
+  assign sel_vdd1_next = enable && !restart && sel_vdd1_run;
+  assign clear_next    = !enable || restart || clear_run;
+  assign cal_req_next  = !enable ? 2'd0 : restart ? 2'd1 : cal_req_run;
+
+  // A reading started as enable falls or recalibrate rises is dropped by
+  // the converter on the next cycle, so convert leaves both inputs out.
+  assign convert           = state == READ && window_done && !discard
+                           && window_count != 16'd0;
   assign window_continuous = state == READ;
   assign window_cancel     = state != CAL_WINDOW && state != READ;
   assign window_length     = (state == CAL_SETTLE) ? cal_length : read_window;
   assign measuring         = state == READ;
-  assign converter_active  = state == SOLVE || state == SWAP
+
+  // The converter starts on the lower segment once C2 is stored, and on the
+  // upper one once C3 is, so only the upper segment's jobs lie between the
+  // last window and cal_done. A failed check drops both.
+  assign converter_upper   = state == CHECK || state == SOLVE || state == SWAP
                            || state == READ_SETTLE || state == READ;
+  assign converter_active  = converter_upper || (level == 2'd3
+                           && (state == CAL_SETTLE || state == CAL_WINDOW));
 
   // ---------------------------------------------------------------------------
   //  Registers
@@ -209,6 +297,7 @@ module guasm_sequencer (
     if (!rst_n) begin
       state            <= IDLE;
       timer            <= '0;
+      settle_cycles    <= '0;
       level            <= '0;
       recalibrate_last <= 1'b0;
       discard          <= 1'b0;
@@ -229,13 +318,17 @@ module guasm_sequencer (
       level            <= level_next;
       recalibrate_last <= recalibrate;
 
+      // The settle port is registered with its allowance added, so a new
+      // value takes effect a cycle later.
+      settle_cycles <= {1'b0, settle} + PIPELINE;
+
       counter_clear <= clear_next;
       sel_cal       <= sel_cal_next;
       sel_vdd1      <= sel_vdd1_next;
       ring_en       <= sel_cal_next || sel_vdd1_next;
       cal_req       <= cal_req_next;
 
-      if (state_next == CLEAR)
+      if (load_length)
         cal_length <= cal_window;
 
       if (state == CAL_WINDOW && window_done)
@@ -252,14 +345,14 @@ module guasm_sequencer (
       else if (window_done)
         discard <= state == READ && window_count == 16'd0;
 
-      if (state_next == IDLE || state_next == CLEAR) begin
+      if (!enable || restart || state_run == CLEAR) begin
         cal_done  <= 1'b0;
         cal_error <= 1'b0;
-      end else if (state_next == FAULT) begin
+      end else if (state_run == FAULT) begin
         cal_done  <= 1'b0;
         cal_error <= 1'b1;
       end else begin
-        if (state == SOLVE && state_next == SWAP)
+        if (state == SOLVE && state_run == SWAP)
           cal_done <= 1'b1;
         if (state == READ && window_done && !discard)
           cal_error <= window_count == 16'd0;

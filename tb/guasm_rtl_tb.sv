@@ -96,10 +96,36 @@ module guasm_rtl_tb;
     last_vdd1 = sel_vdd1; last_cal = sel_cal; last_enable = enable;
   end
 
+  // Fixed-point reference of the converter
+  localparam longint SLOPE_MAX  = (64'd1 << 28) - 1;
+  localparam longint OFFSET_MAX = (64'd1 << 18) - 1;
+
+  function automatic longint reference_reading(input longint c1, c2, c3, wc, wr, n);
+    longint step_1, step_2, slope_1, slope_2, offset_1, offset_2;
+    longint excess_1, excess_2, level;
+    step_1   = (c2 - c1) & 16'hFFFF;
+    step_2   = (c3 - c2) & 16'hFFFF;
+    slope_1  = (wr * step_1 == 0) ? SLOPE_MAX : ((45 * wc) << 23) / (wr * step_1);
+    slope_2  = (wr * step_2 == 0) ? SLOPE_MAX : ((45 * wc) << 23) / (wr * step_2);
+    offset_1 = (step_1 == 0) ? OFFSET_MAX : 5760 * c2 / step_1;
+    offset_2 = (step_2 == 0) ? OFFSET_MAX : 5760 * c2 / step_2;
+    if (slope_1 > SLOPE_MAX)   slope_1  = SLOPE_MAX;
+    if (slope_2 > SLOPE_MAX)   slope_2  = SLOPE_MAX;
+    if (offset_1 > OFFSET_MAX) offset_1 = OFFSET_MAX;
+    if (offset_2 > OFFSET_MAX) offset_2 = OFFSET_MAX;
+    excess_1 = ((n * slope_1) >> 16) - offset_1;
+    excess_2 = ((n * slope_2) >> 16) - offset_2;
+    level = (((slope_1 >= slope_2) == (excess_1 < excess_2)) ? excess_1 : excess_2) + 57602;
+    if (level < 0) return 0;
+    level = level >> 2;
+    return (level > 32767) ? 32767 : level;
+  endfunction
+
   // Reading capture
-  int n_readings = 0, n_windows = 0, formula_bad = 0;
+  int n_readings = 0, n_windows = 0, formula_bad = 0, exact_bad = 0;
   real worst_formula = 0;
   real last_mv;
+  longint expected_reading;
   always @(posedge clk) if (dut.window_done && dut.measuring) n_windows++;
   always @(posedge clk) begin
     if (reading_valid) begin
@@ -115,15 +141,43 @@ module guasm_rtl_tb;
       err = reading - lsb; if (err < 0) err = -err;
       if (err > worst_formula) worst_formula = err;
       if (err > 2.0) formula_bad++;
+      expected_reading = reference_reading(dut.cal_count_1, dut.cal_count_2, dut.cal_count_3,
+                                           dut.cal_length, dut.count_length, count);
+      if (reading !== expected_reading) begin
+        exact_bad++;
+        if (exact_bad <= 5)
+          $display("%t reading %0d, reference %0d", $time, reading, expected_reading);
+      end
       n_readings++;
       last_mv = reading / 8.0;
     end
   end
 
+  // Cycles from the end of a read window to its reading
+  int since_window = -1, worst_latency = 0;
+  always @(posedge clk) begin
+    if (dut.window_done && dut.measuring) since_window = 0;
+    else if (since_window >= 0) since_window++;
+    if (reading_valid && since_window > worst_latency) worst_latency = since_window;
+  end
+
+  // Calibration time from reset release, bounded by the windows, the
+  // settles and 1 us for clearing, the pipeline, the check and the divider
+  realtime reset_release = 0, cal_done_rise = 0;
+  real cal_us, cal_limit_us;
+  always @(posedge cal_done) cal_done_rise = $realtime;
+
+  task automatic check_cal_time();
+    cal_us       = (cal_done_rise - reset_release) / 1.0e6;
+    cal_limit_us = (3 * (cal_window + settle) + 100) / 100.0;
+    $display("calibration time at settle %0d: %.2f us, limit %.2f us", settle, cal_us, cal_limit_us);
+    check(cal_done && cal_done_rise > reset_release && cal_us <= cal_limit_us, "calibration time within limit");
+  endtask
+
   task automatic start_up();
     rst_n = 0; enable = 0; recalibrate = 0;
     repeat (5) @(posedge clk);
-    @(negedge clk); rst_n = 1;
+    @(negedge clk); rst_n = 1; reset_release = $realtime;
     repeat (3) @(posedge clk);
     @(negedge clk); enable = 1;
   endtask
@@ -156,6 +210,7 @@ module guasm_rtl_tb;
     while (!cal_done && !cal_error && cal_cycles < 20000) begin @(posedge clk); cal_cycles++; end
     $display("calibration took %0d cycles, C = %0d %0d %0d", cal_cycles, dut.cal_count_1, dut.cal_count_2, dut.cal_count_3);
     check(cal_done && !cal_error, "calibration completes");
+    check_cal_time();
     wait_readings(4, 20000);
     count_mv = 180.0 / ((dut.cal_count_2 - dut.cal_count_1) * 400.0 / 800.0);
     $display("reading %0d (%.3f mV), one count %.3f mV", reading, reading / 8.0, count_mv);
@@ -286,11 +341,27 @@ module guasm_rtl_tb;
     check(!cal_error && (reading / 8.0 - 1700.0) <= 0.6 && (1700.0 - reading / 8.0) <= 0.6, "readings resume with the ring");
     @(negedge clk); enable = 0; repeat (3) @(posedge clk);
 
+    // ---- settle 50, enable held through reset
+    settle = 50;
+    @(negedge clk); rst_n = 0; enable = 1;
+    repeat (5) @(posedge clk);
+    @(negedge clk); rst_n = 1; reset_release = $realtime;
+    wait_cal(20000);
+    check(cal_done && !cal_error, "calibration at settle 50 completes");
+    check_cal_time();
+    wait_readings(2, 20000);
+    check((reading / 8.0 - 1700.0) <= 0.6 && (1700.0 - reading / 8.0) <= 0.6, "reading at settle 50");
+    @(negedge clk); enable = 0; repeat (3) @(posedge clk);
+
     $display("ring edges %0d, gray errors %0d, binary errors %0d", ring_edges, gray_bad, binary_bad);
     check(gray_bad == 0 && binary_bad == 0 && ring_edges > 10000, "Gray one bit per edge, binary exact");
     check(header_bad == 0, "header and source rules");
     $display("readings %0d, worst error against formula %.2f LSB, over 2 LSB %0d", n_readings, worst_formula, formula_bad);
     check(formula_bad == 0, "fixed-point error within 2 LSB");
+    $display("longest reading latency %0d cycles after window_done", worst_latency);
+    check(worst_latency > 0 && worst_latency <= 22, "reading within 22 cycles of its window");
+    $display("readings against the fixed-point reference: %0d differ", exact_bad);
+    check(exact_bad == 0 && n_readings > 100, "every reading equals the fixed-point reference");
     $display("%s: %0d failures", errors == 0 ? "ALL PASS" : "FAILED", errors);
     $finish;
   end

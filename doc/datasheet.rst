@@ -1,0 +1,285 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst: GUASM supply monitor datasheet
+.. ------------------------------------------------------------------------------
+
+=============================
+GUASM supply monitor, SKY130
+=============================
+
+1. Description
+==============
+
+GUASM reports the local supply difference of a digital domain, VDD1 minus
+VSS1, in 1/8 mV. An inverter ring powered from the sensed rails through a
+PMOS header runs faster as the difference rises. A counter in the clean
+1.8 V domain counts the ring over a window of the 100 MHz system clock. At
+start-up the logic asks a calibration source for 1.62, 1.80 and 1.98 V,
+counts the ring at each through a second, matched header, and then converts
+every later count to millivolts by piecewise-linear interpolation between
+those points. The sensed range is 1.62 to 1.98 V, the clean domain 1.71 to
+1.89 V, VSS1 0 to 100 mV above the clean ground and the temperature range
+-40 to 105 C.
+
+The IP holds one drawn and extracted core (headers, ring and level shifter,
+1017 um2), a Schmitt-trigger shaper, and synthesisable logic (counter,
+synchroniser, window, sequencer, divider and converter).
+
+2. Pins
+=======
+
+The analog top has the pins below.
+
+============== ================ ==========================================================
+Pin            Kind             Function
+============== ================ ==========================================================
+vdd1, vss1     supply           Sensed rails, 1.62 to 1.98 V apart; vss1 sits 0 to 100 mV above vss
+vcal           supply           Calibration rail, 1.62 to 1.98 V above vss1 whenever vdd1 is up
+vdd, vss       supply           Clean domain, 1.71 to 1.89 V
+sel_vdd1       input, clean     Turns on header PA (VDD1 to the ring)
+sel_cal        input, clean     Turns on header PB (VCAL to the ring)
+ring_en        input, clean     Ring enable
+ring_clk       output, clean    Shaped ring clock to the counter, up to 650 MHz
+============== ================ ==========================================================
+
+The logic (guasm_logic) has the ports below.
+
+=============== ========= =================================================================
+Port            Direction Function
+=============== ========= =================================================================
+clk             input     100 MHz system clock
+rst_n           input     Reset, asserted asynchronously and released synchronously
+ring_clk        input     Shaped ring clock
+enable          input     Starts calibration, then measurement
+recalibrate     input     A rising edge starts a new calibration
+cal_window      input 13  Calibration window in clk cycles (800 is 8 us)
+read_window     input 13  Read window in clk cycles (400 is 4 us, 50 is 0.5 us)
+settle          input 10  Cycles waited after every level or header change
+sel_vdd1        output    To the analog top
+sel_cal         output    To the analog top
+ring_en         output    To the analog top
+cal_req         output 2  Level asked of the calibration source: 1 is 1.62 V, 2 is 1.80 V, 3 is 1.98 V, 0 parks it at 1.80 V
+cal_done        output    Calibration valid
+cal_error       output    A zero count, or calibration counts not rising by C_k/25 a level
+reading         output 15 VDD1 - VSS1 in 1/8 mV
+reading_valid   output    One-cycle strobe, once a read window
+count           output 16 Ring cycles in the last window
+=============== ========= =================================================================
+
+3. Operation
+============
+
+3.1 Calibration and measurement
+-------------------------------
+
+After reset release with enable high, the sequencer clears the ring
+counter, selects PB with cal_req at 1.62 V and releases the ring at the
+start of the settle time. The ring then runs without a stop through all
+three levels, and every count is the difference of two synchronised samples
+of the free-running Gray counter. After each window the sequencer steps
+cal_req, waits the settle time and counts again. The lower segment's slope
+and offset are divided while the 1.98 V window is counted, and the upper
+segment's after it. The ring is then stopped for two cycles with both
+headers off, PA is selected, and after the settle time a reading is given
+at the end of every read window. The first read window after a header
+change is discarded. A header change always passes through a state with
+both headers off, so VDD1 and VCAL are never joined.
+
+A reading is V = V_k + (N W_c / W_r - C_k) 180 mV / (C_(k+1) - C_k), with N
+the window count, W_c and W_r the calibration and read windows and C_k the
+calibration count of the segment that holds N. Readings outside 1.62 to
+1.98 V extend the nearest segment and are clamped at zero. cal_error is set,
+and no reading is given, when a count is zero or a calibration step is
+smaller than C_k/25. read_window may be changed during measurement, and the
+slopes are then divided again from the stored counts before the next
+reading.
+
+3.2 Calibration source
+----------------------
+
+The calibration source drives VCAL to the level that cal_req asks for, and
+parks at 1.80 V when cal_req is 0. The benches use an ideal level with 20 ns
+edges behind 5 ohm and 1 nH. VCAL must stay 1.62 to 1.98 V above VSS1
+whenever VDD1 is up, because PB's well and gate driver sit on VCAL and a
+missing rail would turn PB on backwards.
+
+3.3 Calibration time and settle
+-------------------------------
+
+The calibration time, from reset release to cal_done, is given below for
+cal_window = 800. The benches use settle = 50 (0.5 us). The source settles
+within its 20 ns edge and the ring restarts in under 7 ns, so 0.5 us leaves
+a wide margin.
+
+=========== ================= ============================================
+settle      Calibration time  Source
+=========== ================= ============================================
+50 cycles   26.22 us          model bench, every corner (calibration_time)
+100 cycles  27.73 us          RTL testbench
+=========== ================= ============================================
+
+3.4 Power-up
+------------
+
+Every up-shifter powers up in its off state, so with the clean domain absent
+both headers stay off and the ring stays stopped (powerup rows). With the
+clean domain absent while VDD1 is at 1.98 V and VSS1 is 100 mV above vss,
+each up-shifter's power-up pull PMOS (gate at vdd) holds 2.08 V across its
+oxide, 0.1 V more than the sensed maximum of 1.98 V that the design holds
+to elsewhere.
+
+4. Specification
+================
+
+4.1 Rows and results
+--------------------
+
+The table gives every row of the specification and of the project, its
+limit and its worst figure over the corners that the row names. The
+figures come from the ``signoff run signoff/guasm.toml`` of section 9 unless
+the row says otherwise. The source says whether a figure comes from the
+model, from the extracted core (with the shaper and the kit cells as
+schematics) or from the logic alone.
+
+RESULTS_TABLE
+
+4.2 Corners
+-----------
+
+Every row holds at the three corners below unless it names fewer. VDD1 is
+given over VSS1, and VSS1 and the clean domain over the clean ground. The
+ring bench also runs each corner at 1.62 and 1.98 V and at -40 and 105 C.
+
+=========== ======= ========= ======== ========= ========= ==================
+Corner      Process VDD1 (V)  T (C)    Clean (V) VSS1 (mV) Passives
+=========== ======= ========= ======== ========= ========= ==================
+tt          tt      1.80      27       1.80      0         typical
+ss_cold     ss      1.62      -40      1.71      0         high R, high C
+ff_hot      ff      1.98      105      1.89      100       low R, low C
+=========== ======= ========= ======== ========= ========= ==================
+
+4.3 Mismatch
+------------
+
+Mismatch is drawn with 30 fixed seeds. The header offset bench measures PA
+against PB on one extracted core at ff_hot, where the header current is
+largest, and the model bench draws 30 samples at every corner for
+dc_accuracy. Each sample of the model bench simulates PB at the three
+calibration levels and PA at the four read voltages in one transient of one
+extracted core, and its model is a curve through exactly those seven
+frequencies, so every sample is read with its own headers and ring. The
+rows hold the mean plus and minus three standard deviations.
+
+4.4 Crossings
+-------------
+
+The shortest bench of each block was run once, outside CI, on the
+extracted core at the crossings of the specification's ranges: slow and
+cold with the clean domain high, fast and hot with the ring at 1.62 V, VSS1
+at 0 and 100 mV at both extremes, VCAL and VDD1 apart on the header bench,
+and each passive corner against the opposite transistor corner. No block
+stops working and no figure misses its limit there. The ring spans 237.6 to
+532.5 MHz over the crossings, the smallest df/dV is 385 MHz/V, the duty
+cycle at ring_clk stays between 47.1 and 49.3%, and the off header
+conducting backwards at ff, 105 C shifts a calibration count by 0.08 mV
+(PB) and 0.10 mV (PA) as a reading. The GUASM crossing runs document gives
+every case.
+
+5. Accuracy
+===========
+
+5.1 DC and drift
+----------------
+
+The DC accuracy is taken through the model. The model bench fits each
+header's frequency against its rail at the corner from extracted-core runs
+on a grid that leaves out every calibration and read voltage, then runs the
+logic in Icarus against the model. It calibrates with 8 us windows and
+settle = 50, and reads 1.65, 1.70, 1.90 and 1.95 V with 4 us windows. The
+reading error from 1.62 to 1.98 V in 10 mV steps is shown below for the
+nominal model of each corner (``make sweep``, outside CI, results in
+doc/reading_error.csv). The error is the piecewise-linear curvature between
+the calibration points plus one count of quantisation.
+
+.. image:: reading_error.png
+
+SWEEP_SENTENCE
+
+Accuracy holds at the calibration temperature. The drift is the reading's
+shift per degree after calibration at 27 C, over -40 to 105 C, from the
+model with temperature terms fitted to extracted runs at the three
+temperatures. DRIFT_SENTENCE A system that needs the specification's 8 mV
+over temperature must recalibrate when the die temperature moves by more
+than a few degrees.
+
+5.2 Droop
+---------
+
+A droop of 100 mV with a 5 ns edge is applied inside the sensed range at
+each corner (1.80 to 1.70 V at tt, 1.72 to 1.62 V at ss_cold and 1.98 to
+1.88 V at ff_hot) at eight phases of a read window. The reading of the
+second 500 ns window after the step is compared with the final value. The
+trace below shows every reading around a step that starts 40% into a
+window (``make sweep``, model, doc/droop_trace.csv). The ring follows its
+supply within a period, so the first full window after the step is already
+within quantisation of the final value. In the model the ring follows the
+supply without lag. The extracted core's VR settles within about 1 ns of a
+step through the header, which the 1.2 ns settle of the model bench's
+points already covers.
+
+.. image:: droop.png
+
+5.3 Noise
+---------
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the noise is an estimate. The noise bench runs .noise on one
+ring stage held at its trip point, takes its output noise over its edge rate
+as edge jitter that adds from edge to edge over the window, and converts it
+to a reading through df/dV. NOISE_SENTENCE Much of the stage's output
+noise lies below 1/T of the window, where a slow offset moves the rising
+and falling crossings of a node in opposite directions and largely cancels
+over a period, so the row overstates that part. noise_slow counts instead
+the stage's input-referred noise from 1 kHz to 250 kHz one to one as a
+supply error. The held stage is the schematic's, because no stage of the
+drawn ring can be held at its trip point, while the edge rates and df/dV
+come from the extracted ring. A steady input read in 4 us windows also
+dithers between two codes by count quantisation, 0.165 mV rms in the logic
+bench at tt.
+
+6. Frequency and current
+========================
+
+The ring frequency through each header is shown below against the selected
+rail at each corner, from the model bench's extracted-core runs (fit grid
+and held-out points of the sweep run). PA and PB lie within 0.07% of each
+other, the difference being PB's drop across the calibration source.
+
+.. image:: frequency.png
+
+CURRENT_TABLE
+
+7. Layout
+=========
+
+The core is drawn by layout/guasm_core.py and checked in the kit's KLayout
+deck, Magic and netgen. PA and PB sit in the middle, mirrored about the
+core's axis with a dummy finger at each end, below their up-shifters and gate
+drivers. The ring row lies at the bottom in its deep n-well tub, with the
+five MIM loads over it. The core measures AREA_SENTENCE
+
+.. image:: guasm_core_layout.png
+
+8. Logic
+========
+
+The logic is checked by a self-checking bench around the model (23 checks),
+by an Icarus reset test that counts unknown outputs after reset with both
+clocks running, and by the kit's stock OpenROAD flow (sky130hd).
+FLOW_SENTENCE
+
+9. Sign-off and open items
+==========================
+
+SIGNOFF_SENTENCE
+
+OPEN_ITEMS

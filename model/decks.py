@@ -1,0 +1,151 @@
+# ------------------------------------------------------------------------------
+# decks.py: stepped ngspice transients of the extracted core
+# ------------------------------------------------------------------------------
+
+import dataclasses
+import os
+import re
+
+SETTLE  = 1.2e-9      # after each step of the rail
+PERIODS = 3           # ring periods timed at each point
+EDGE    = 0.5e-9      # rail step edge
+GAP     = 4e-9        # both headers off at a swap
+
+# Ring frequency at 1.58 V and its rise per volt above that, for each process
+# at -40, 27 and 105 C, from the model's fits to the extracted core (sweep
+# run of 2026-12-24). A point is held long enough for a ring 7% slower that
+# rises 10% less, and the parser checks that every timed window closed
+# inside its own point.
+RING = {
+    "ss": {-40.0: (216.0, 2.50), 27.0: (228.6, 1.91), 105.0: (262.2, 1.08)},
+    "tt": {-40.0: (265.6, 2.34), 27.0: (279.0, 1.80), 105.0: (291.5, 1.39)},
+    "ff": {-40.0: (321.3, 2.20), 27.0: (335.0, 1.70), 105.0: (348.1, 1.32)},
+}
+MARGIN = 0.93
+RISE_MARGIN = 0.9
+
+KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+@dataclasses.dataclass(frozen=True)
+class Step:
+    role: str         # grid, held, temp, vss1 or sample
+    mode: str         # pa or pb
+    level: float      # VDD1 pin for pa, calibration source level for pb, over VSS1
+    vss1: float
+
+
+def lowest_hz(process, temp, level):
+    table = RING[process]
+    temps = sorted(table)
+    temp = min(max(temp, temps[0]), temps[-1])
+    upper = next(point for point in temps if point >= temp)
+    lower = max(point for point in temps if point <= temp)
+    share = 0.0 if upper == lower else (temp - lower) / (upper - lower)
+    start, rise = (table[lower][k] + share * (table[upper][k] - table[lower][k]) for k in (0, 1))
+    return MARGIN * start * 1e6 * (1 + RISE_MARGIN * rise * (level - 1.58))
+
+
+def hold_time(process, temp, level):
+    return SETTLE + (PERIODS + 1.2) / lowest_hz(process, temp, level)
+
+
+def header_at(header, temp):
+    """The corner's header with another temperature."""
+    if not re.search(r"(?m)^\.temp\s+\S+\s*$", header):
+        raise ValueError("the corner's header holds no .temp line")
+    return re.sub(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp:g}", header)
+
+
+def _pwl(points):
+    return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+
+
+def deck(header_path, netlist_path, steps, process, temp, vdd_idle, vss1, vdd_clean, title="GUASM model fit points"):
+    """One transient: every PA step, a swap, then every PB step, each timed on the ring tap."""
+    time = 5e-9
+    sense, level, ground = [(0, vdd_idle)], [(0, 1.80)], [(0, vss1)]
+    select = {"pa": [(0, 0)], "pb": [(0, 0)]}
+    enable = [(0, 0)]
+    windows, starts, mode_now = [], [], None
+
+    for step in steps:
+        if step.mode != mode_now:
+            if mode_now is not None:
+                for wave in (select[mode_now], enable):
+                    wave += [(time, wave[-1][1]), (time + 0.1e-9, 0)]
+                time += GAP
+            select[step.mode] += [(time, 0), (time + 0.1e-9, vdd_clean)]
+            enable += [(time + 1e-9, 0), (time + 1.1e-9, vdd_clean)]
+            starts.append((step.mode, time + 1.05e-9))
+            time += 1e-9
+            mode_now = step.mode
+        rail = sense if step.mode == "pa" else level
+        rail += [(time, rail[-1][1]), (time + EDGE, step.level)]
+        ground += [(time, ground[-1][1]), (time + EDGE, step.vss1)]
+        length = hold_time(process, temp, step.level)
+        windows.append((step, time + SETTLE, time + length))
+        time += length
+
+    lines = [
+        title,
+        f'.include "{header_path}"',
+        f'.include "{netlist_path}"',
+        f'.include "{os.path.expandvars(KIT_CELLS)}"',
+        "",
+        "vvss   vss  0    0",
+        f"vclean vdd  0    {vdd_clean}",
+        f"vvss1  vss1 0    pwl {_pwl(ground)}",
+        f"vsense vdd1 vss1 pwl {_pwl(sense)}",
+        f"vlevel level vss1 pwl {_pwl(level)}",
+        "rsource level cal_mid 5",
+        "lsource cal_mid vcal 1n",
+        "",
+        f"vsela  sela_src 0 pwl {_pwl(select['pa'])}",
+        f"vselb  selb_src 0 pwl {_pwl(select['pb'])}",
+        f"ven    en_src   0 pwl {_pwl(enable)}",
+        "xbsela sela_src vss vss vdd vdd sel_vdd1 sky130_fd_sc_hd__buf_2",
+        "xbselb selb_src vss vss vdd vdd sel_cal  sky130_fd_sc_hd__buf_2",
+        "xben   en_src   vss vss vdd vdd ring_en  sky130_fd_sc_hd__buf_2",
+        "",
+        "xcore   vdd1 vcal vss1 vdd vss sel_vdd1 sel_cal ring_en lvl_out guasm_core",
+        "xshaper lvl_out ring_clk vdd vss guasm_shaper",
+        "xload   ring_clk vss vss vdd vdd clk_out sky130_fd_sc_hd__clkbuf_1",
+        "",
+        ".options reltol=1e-4",
+        ".control",
+        "save v(xcore.xring_n5) v(xcore.vr) v(vss1) v(vdd1) v(vcal) v(ring_clk) i(vsense) i(vlevel)",
+        f"tran 20p {time:.9g}",
+        "let ring = v(xcore.xring_n5) - v(vss1)",
+        "let rail = v(xcore.vr) - v(vss1)",
+        "let pin_pa = v(vdd1) - v(vss1)",
+        "let pin_pb = v(vcal) - v(vss1)",
+    ]
+    half = f"{vdd_clean / 2:.6g}"
+    for number, (mode, at) in enumerate(starts):
+        lines += [f"meas tran edge_{number} when v(ring_clk)={half} rise=1 td={at:.9g}",
+                  f"let start_{number} = edge_{number} - {at:.9g}"]
+    opening = {}
+    for number, (step, _, _) in enumerate(windows):
+        opening.setdefault(step.mode, number)
+    starts = dict(enumerate(starts))
+    for number, (step, opens, closes) in enumerate(windows):
+        supply = "i(vsense)" if step.mode == "pa" else "i(vlevel)"
+        middle = f"{step.level / 2:.6g}"
+        start = "nan"
+        if opening[step.mode] == number:
+            start = f"$&start_{[key for key, (mode, _) in starts.items() if mode == step.mode][0]}"
+        lines += [
+            f"meas tran t1_{number} when ring={middle} rise=1 td={opens:.9g}",
+            f"meas tran t2_{number} when ring={middle} rise={PERIODS + 1} td={opens:.9g}",
+            f"meas tran rail_{number} avg rail from=$&t1_{number} to=$&t2_{number}",
+            f"meas tran pin_{number} avg pin_{step.mode} from=$&t1_{number} to=$&t2_{number}",
+            f"meas tran i_{number} avg {supply} from=$&t1_{number} to=$&t2_{number}",
+            f"let f_{number} = {PERIODS} / (t2_{number} - t1_{number})",
+            f"let current_{number} = -i_{number}",
+            f"echo window {number} $&t2_{number} {closes:.9g}",
+            f"echo point {number} {step.mode} {step.level:.6g} {temp:g} {step.vss1:.6g} $&f_{number} "
+            f"$&rail_{number} $&pin_{number} $&current_{number} {start}",
+        ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", windows
