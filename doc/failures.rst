@@ -372,3 +372,44 @@ cases, edge values of counts and lengths included. The RTL testbench now
 also requires a reading within 22 cycles of its window. With the kit's
 full-adder cells the count window's 16-bit subtraction alone needs about
 14 ns, so the flow must not map adders to them.
+
+15. Ring counter and Gray crossing missed at the slow library
+=============================================================
+
+The first routed run of the flow bench (flow/run_flow.py by hand,
+2026-12-24) gave a setup slack of -0.285 ns at
+sky130_fd_sc_hd__ss_n40C_1v60 and a Gray bus skew of 0.61 ns, against 0 ns
+and 0.2 ns. The other slack rows and route_violations passed.
+
+*Cause.* Three causes.
+
+- At the slow library a reset flop takes 0.85 to 0.94 ns from clock to
+  output and 0.2 to 0.35 ns of setup, which leaves about 0.8 ns of the
+  2.101 ns ring_clk period for logic. The counter's carry flags compared
+  8 and 12 bits in one cycle (nand4 then nor3, -0.099 ns).
+- The Gray copy G(binary - 1) clears to 8000, so its bit 15 was a flop that
+  sets on clear (dfstp). That flop is about 0.6 ns slower from clock to
+  output, which alone made 0.59 ns of skew.
+- G(binary - 1)[0] always equals binary[1], so synthesis kept one flop for
+  both. The counter's load on it, and the buffers that repair put on it,
+  made Gray bit 0 0.35 ns late. The crossing's max delay of 1.2 ns, with
+  the capture flop's setup counted, left a lightly loaded bit about
+  0.05 ns (0.80 ns from clock to output and 0.35 ns of setup), so any
+  buffer on a bit failed it.
+
+*Fix.*
+
+- The counter registers a flag for each two-bit pair and for each full
+  nibble, and the carries one count early from a flag of the low nibble,
+  so every flop's input is at most a three-input gate and an XOR.
+- Gray bit 15 is stored inverted, so every flop of the counter resets to
+  zero. The count window turns it back before the decode. A first try
+  that cleared the counter to AAAB, so that an inverted copy cleared to
+  zero, put nine flops that set on clear into the counter and missed by
+  0.284 ns, with the pulse width of those flops failing too (-0.083 ns).
+- Gray bit 0 toggles on its own, on the edges that step binary[1], so it is
+  a flop of its own with one load, as the other bits are. With bit 15 fixed
+  and bit 0 still shared, the skew was 0.347 ns.
+- The crossing's max delay is one ring_clk period of the library, so
+  successive Gray changes reach the synchroniser in order, and the skew is
+  held by the gray_skew row itself.

@@ -26,7 +26,7 @@ module guasm_logic (
   logic [1:0]  reset_sync;
   logic        reset_n;
   logic        counter_clear;
-  logic [15:0] ring_gray;
+  logic [15:0] ring_gray_flip;
   logic        window_start;
   logic        window_continuous;
   logic        window_cancel;
@@ -59,13 +59,13 @@ module guasm_logic (
   guasm_ring_counter ring_counter (
     .ring_clk (ring_clk),
     .clear    (counter_clear),
-    .gray     (ring_gray)
+    .gray_flip (ring_gray_flip)
   );
 
   guasm_count_window count_window (
     .clk           (clk),
     .rst_n         (reset_n),
-    .ring_gray     (ring_gray),
+    .ring_gray_flip (ring_gray_flip),
     .start         (window_start),
     .continuous    (window_continuous),
     .cancel        (window_cancel),

@@ -1,39 +1,81 @@
 // ============================================================================
 //  guasm_ring_counter.sv
-//  Ring-clocked binary counter with Gray copy
+//  Ring-clocked binary counter with a Gray copy
 // ============================================================================
 
 module guasm_ring_counter (
   input  logic        ring_clk,
   input  logic        clear,
-  output logic [15:0] gray
+  output logic [15:0] gray_flip
 );
 
-  logic [15:0] binary;
-  logic [2:0]  carry;
+  // The Gray copy G(binary - 1) lags the count by one edge, so it clears to
+  // G(FFFF) = 8000. Its bit 15 is stored inverted, so that every flop of the
+  // counter clears to zero. At the slow library a flop that sets on clear
+  // (dfstp) is about 0.6 ns slower from clock to output than one that
+  // resets (dfrtp), and misses the ring_clk pulse width. The count window
+  // turns bit 15 back before its decode.
+  localparam logic [15:0] GRAY_FLIP = 16'h8000;
 
-  // The counter is split into nibbles. carry[k] is registered one count
-  // early and is high exactly while binary[4k+3:0] is all ones, so every
-  // nibble steps on the same edge as a full-width increment would.
-  // The Gray copy is taken from the registered binary value and lags it by
-  // one count, so it moves one bit per edge without a carry path in front.
+  logic [15:0] binary;
+  logic [3:0]  pair;    // pair[k]: binary[4k+1:4k] is 11 (see below)
+  logic        low_e;   // binary[3:0] is E
+  logic [2:1]  full;    // full[k]: nibble k is F, one count late
+  logic [2:0]  carry;   // carry[k]: binary[4k+3:0] is all ones
+
+  // Every flop's input is at most a three-input gate and an XOR of other
+  // flops, so each path fits the slow library's ring_clk period.
+  //
+  // Nibble 0 steps on every edge. pair[0] and low_e are registered one
+  // count early from it, so they are high exactly while the pattern holds.
+  // A higher nibble steps only on its carry, at least 16 edges apart, so
+  // its pair and full flags, registered one count late, have settled by
+  // the next carry. carry[k] is registered one count early from low_e,
+  // and is high exactly while binary[4k+3:0] is all ones, so every nibble
+  // steps on the same edge as a full-width increment would.
   always_ff @(posedge ring_clk or posedge clear) begin
     if (clear) begin
-      binary <= 16'h0000;
-      carry  <= 3'b000;
-      gray   <= 16'h8000;
+      binary    <= 16'h0000;
+      pair      <= 4'b0000;
+      low_e     <= 1'b0;
+      full      <= 2'b00;
+      carry     <= 3'b000;
+      gray_flip <= 16'h0000;
     end else begin
-      binary[3:0] <= binary[3:0] + 4'd1;
-      if (carry[0]) binary[7:4]   <= binary[7:4]   + 4'd1;
-      if (carry[1]) binary[11:8]  <= binary[11:8]  + 4'd1;
-      if (carry[2]) binary[15:12] <= binary[15:12] + 4'd1;
+      binary[3:0]   <= step(binary[3:0],   1'b1,     pair[0]);
+      binary[7:4]   <= step(binary[7:4],   carry[0], pair[1]);
+      binary[11:8]  <= step(binary[11:8],  carry[1], pair[2]);
+      binary[15:12] <= step(binary[15:12], carry[2], pair[3]);
 
-      carry[0] <= binary[3:0]  == 4'hE;
-      carry[1] <= binary[7:0]  == 8'hFE;
-      carry[2] <= binary[11:0] == 12'hFFE;
+      pair[0] <= binary[1:0] == 2'b10;
+      for (int k = 1; k < 4; k++)
+        pair[k] <= binary[4*k +: 2] == 2'b11;
 
-      gray <= binary ^ (binary >> 1);
+      low_e   <= binary[3:0] == 4'hD;
+      full[1] <= binary[7:4] == 4'hF;
+      full[2] <= binary[11:8] == 4'hF;
+
+      carry[0] <= low_e;
+      carry[1] <= low_e & full[1];
+      carry[2] <= low_e & full[1] & full[2];
+
+      // G(binary - 1)[0] always equals binary[1]. Formed from binary, the two
+      // flops would be one to synthesis, and the counter's load on it would
+      // make bit 0 about 0.3 ns late at the crossing. Bit 0 toggles on its
+      // own instead, on the edges that step binary[1].
+      gray_flip[0]    <= gray_flip[0] ^ binary[0];
+      gray_flip[15:1] <= binary[15:1] ^ (binary[15:1] >> 1) ^ GRAY_FLIP[15:1];
     end
   end
+
+  // One nibble's increment when enable is high. low_ones says that the
+  // nibble's low two bits are 11.
+  function automatic logic [3:0] step(input logic [3:0] nibble, input logic enable,
+                                      input logic low_ones);
+    step[0] = nibble[0] ^ enable;
+    step[1] = nibble[1] ^ (enable & nibble[0]);
+    step[2] = nibble[2] ^ (enable & low_ones);
+    step[3] = nibble[3] ^ (enable & low_ones & nibble[2]);
+  endfunction
 
 endmodule

@@ -143,6 +143,8 @@ module guasm_logic_tb;
       ones += value[k];
   endfunction
 
+  // The ring counter stores Gray bit 15 inverted; this is the Gray word.
+  wire [15:0] ring_gray = dut.ring_gray_flip ^ 16'h8000;
   logic [15:0] expected_binary = 16'd0;
   int          gray_edges = 0;
   int          gray_errors = 0;
@@ -154,7 +156,7 @@ module guasm_logic_tb;
 
   always @(posedge ring_clk) begin : gray_watch
     logic [15:0] previous;
-    previous = dut.ring_gray;
+    previous = ring_gray;
     #1;
     if (dut.counter_clear) begin
       expected_binary = 16'd0;
@@ -165,12 +167,12 @@ module guasm_logic_tb;
         top_carries++;
       if (expected_binary == 16'd0)
         wraps++;
-      if (ones(previous ^ dut.ring_gray) != 1
+      if (ones(previous ^ ring_gray) != 1
           || dut.ring_counter.binary !== expected_binary
-          || dut.ring_gray !== gray_of(expected_binary - 16'd1)) begin
+          || ring_gray !== gray_of(expected_binary - 16'd1)) begin
         if (gray_errors == 0)
           gray_detail = $sformatf(", first at %.4f us Gray %h to %h, binary %h against %h",
-                                  $realtime / 1.0e6, previous, dut.ring_gray,
+                                  $realtime / 1.0e6, previous, ring_gray,
                                   dut.ring_counter.binary, expected_binary);
         gray_errors++;
       end

@@ -1,0 +1,82 @@
+# ------------------------------------------------------------------------------
+# config.mk: OpenROAD flow settings of the supply monitor logic
+# ------------------------------------------------------------------------------
+
+export DESIGN_NAME     = guasm_logic
+export DESIGN_NICKNAME = guasm_logic
+export PLATFORM        = sky130hd
+
+GUASM_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
+GUASM_ROOT := $(abspath $(GUASM_FLOW)/..)
+SKY130_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# ------------------------------------------------------------------------------
+# Sources and constraints
+# ------------------------------------------------------------------------------
+
+# guasm_cosim.sv is the Verilator wrapper and is never synthesised.
+export VERILOG_FILES      = $(filter-out %/guasm_cosim.sv,$(wildcard $(GUASM_ROOT)/rtl/guasm_*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(GUASM_FLOW)/guasm_logic.sdc
+
+# SDC_FILE is no longer set when POST_CTS_TCL runs.
+export GUASM_SDC          = $(GUASM_FLOW)/guasm_logic.sdc
+
+# ------------------------------------------------------------------------------
+# Libraries
+# ------------------------------------------------------------------------------
+
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# ------------------------------------------------------------------------------
+# Synthesis
+# ------------------------------------------------------------------------------
+
+# Adders are not mapped to full-adder cells, because their ripple carry
+# misses the slow library's ring_clk period.
+export ADDER_MAP_FILE         :=
+export ABC_CLOCK_PERIOD_IN_PS  = 2101
+
+# ------------------------------------------------------------------------------
+# Floorplan and placement
+# ------------------------------------------------------------------------------
+
+# A sparse core keeps the detailed router to a few passes.
+export CORE_UTILIZATION = 25
+export PLACE_DENSITY    = 0.40
+
+# Placement is not timing driven. Its rebuffering adds about a thousand
+# buffers whenever the slow library's clk paths are far from closure, and
+# the detailed router's run time grows with them.
+export GPL_TIMING_DRIVEN = 0
+
+# ------------------------------------------------------------------------------
+# Timing repair
+# ------------------------------------------------------------------------------
+
+# The repair after clock tree synthesis runs in POST_CTS_TCL, once the SDC
+# has been read again, because the port delays count from the built tree.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(GUASM_FLOW)/post_cts.tcl
+export HOLD_SLACK_MARGIN      = 0.05
+export SETUP_SLACK_MARGIN     = 0.02
+export SKIP_LAST_GASP         = 1
+
+# Slew and capacitance are repaired with 10% to spare, because the routed
+# extraction loads nets a little more than the flow's estimates.
+export SLEW_MARGIN            = 10
+export CAP_MARGIN             = 10
+
+# ------------------------------------------------------------------------------
+# Routing
+# ------------------------------------------------------------------------------
+
+export FASTROUTE_TCL = $(GUASM_FLOW)/fastroute.tcl
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+export NUM_CORES = 3

@@ -1,0 +1,248 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# run_flow.py: the kit's stock OpenROAD flow on guasm_logic, and its figures
+# ------------------------------------------------------------------------------
+# Runs OpenROAD-flow-scripts ($FLOW_HOME) with flow/config.mk in its own work
+# folder, times the routed design once in the slow and once in the fast
+# library with flow/guasm_timing.tcl, and prints
+#
+#   setup_slack_slow_ns  hold_slack_slow_ns  setup_slack_fast_ns
+#   hold_slack_fast_ns   route_violations    gray_skew_ns
+#
+# and the placed cell area. A setup figure is the worse of the worst setup
+# slack and the worst pulse width or period slack of that library. The Gray
+# skew is the widest spread, over the 16 gray_meta D pins, of one kind of
+# arrival (late or early, rise or fall), in the library where it is widest.
+# Anything that fails or can't be read ends the run with no figure printed.
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+FLOW = ROOT / "flow"
+LIBERTY = "libs.ref/sky130_fd_sc_hd/lib"
+LIBRARIES = {
+    "slow": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
+    "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+}
+GRAY_BITS = 16
+# The flow takes about 8 minutes on 3 threads; twice that ends it.
+FLOW_TIMEOUT_S = 1800
+TIMING_TIMEOUT_S = 300
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class ReportError(Exception):
+    """A report that is missing, garbled or out of place."""
+
+
+class FlowError(Exception):
+    """A flow step that failed."""
+
+
+# ------------------------------------------------------------------------------
+# Reports
+# ------------------------------------------------------------------------------
+
+def sections(text):
+    """Split guasm_timing.tcl's output at its '### name' headings."""
+    found = {}
+    name = None
+    for line in text.splitlines():
+        heading = re.match(r"^### (.+?)\s*$", line)
+        if heading:
+            name = heading.group(1)
+            found[name] = []
+        elif name is not None:
+            found[name].append(line)
+    return found
+
+
+def finite(word, what):
+    try:
+        value = float(word)
+    except ValueError:
+        raise ReportError(f"{what}: '{word}' is not a number") from None
+    if not math.isfinite(value):
+        raise ReportError(f"{what}: '{word}' is not a finite number")
+    return value
+
+
+def worst_slack(found, name, side):
+    if name not in found:
+        raise ReportError(f"no {name} section in the timing report")
+    values = []
+    for line in found[name]:
+        words = line.split()
+        if words[:3] == ["worst", "slack", side]:
+            if len(words) != 4:
+                raise ReportError(f"{name}: garbled line '{line}'")
+            values.append(finite(words[3], name))
+    if len(values) != 1:
+        raise ReportError(f"{name}: {len(values)} worst slack lines, one expected")
+    return values[0]
+
+
+def pulse_width_slack(found):
+    if "pulse_width" not in found:
+        raise ReportError("no pulse width section in the timing report")
+    slacks = []
+    for line in found["pulse_width"]:
+        check = re.search(rf"({NUMBER}|\S+)\s+\((MET|VIOLATED)\)\s*$", line)
+        if check:
+            slacks.append(finite(check.group(1), "pulse width"))
+    if not slacks:
+        raise ReportError("no pulse width check in the timing report")
+    return min(slacks)
+
+
+def gray_skew(found):
+    if "gray_arrival" not in found:
+        raise ReportError("no gray_arrival section in the timing report")
+    arrivals = {}
+    for line in found["gray_arrival"]:
+        if not line.strip():
+            continue
+        match = re.match(rf"^count_window\.gray_meta\[(\d+)\]\S*/D((?:\s+{NUMBER}){{4}})\s*$", line)
+        if not match:
+            raise ReportError(f"gray_arrival: garbled line '{line}'")
+        bit = int(match.group(1))
+        if bit in arrivals:
+            raise ReportError(f"gray_arrival: bit {bit} twice")
+        arrivals[bit] = [finite(word, "gray_arrival") for word in match.group(2).split()]
+    if sorted(arrivals) != list(range(GRAY_BITS)):
+        raise ReportError(f"gray_arrival: {len(arrivals)} bits, {GRAY_BITS} expected")
+    columns = zip(*arrivals.values())
+    return max(max(column) - min(column) for column in columns)
+
+
+def parse_timing_report(text, library):
+    """Figures of one library's report: setup, hold, pulse width and Gray skew (ns)."""
+    found = sections(text)
+    heading = f"library {library}"
+    if heading not in found:
+        named = [name for name in found if name.startswith("library ")]
+        raise ReportError(f"report of {named or 'no library'}, library {library} expected")
+    return {
+        "setup_slack_ns": worst_slack(found, "setup", "max"),
+        "hold_slack_ns": worst_slack(found, "hold", "min"),
+        "pulse_width_slack_ns": pulse_width_slack(found),
+        "gray_skew_ns": gray_skew(found),
+    }
+
+
+def parse_route_metrics(text):
+    """Violations left by the detailed router, from its metrics file."""
+    try:
+        metrics = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ReportError(f"route metrics are not JSON: {error}") from None
+    key = "detailedroute__route__drc_errors"
+    if not isinstance(metrics, dict) or key not in metrics:
+        raise ReportError(f"route metrics have no {key}")
+    value = metrics[key]
+    if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+        raise ReportError(f"route metrics: {key} is {value!r}, not a count")
+    return value
+
+
+def figures(reports, violations):
+    """The bench's figures in print order, and the library of the Gray skew."""
+    values = {}
+    for library in ("slow", "fast"):
+        report = reports[library]
+        values[f"setup_slack_{library}_ns"] = min(report["setup_slack_ns"], report["pulse_width_slack_ns"])
+        values[f"hold_slack_{library}_ns"] = report["hold_slack_ns"]
+    values["route_violations"] = violations
+    skew_library = max(("slow", "fast"), key=lambda library: reports[library]["gray_skew_ns"])
+    values["gray_skew_ns"] = reports[skew_library]["gray_skew_ns"]
+    return values, skew_library
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def run(command, log, env, timeout):
+    with open(log, "w") as out:
+        try:
+            done = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, env=env,
+                                  timeout=timeout, cwd=log.parent)
+        except subprocess.TimeoutExpired:
+            raise FlowError(f"{command[0]} timed out after {timeout} s, see {log}") from None
+        except OSError as error:
+            raise FlowError(f"{command[0]} can't run: {error}") from None
+    if done.returncode != 0:
+        raise FlowError(f"{' '.join(command[:2])} exited {done.returncode}, see {log}")
+
+
+def main():
+    flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    work = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="guasm_flow_"))
+    work.mkdir(parents=True, exist_ok=True)
+    if not (flow_home / "Makefile").is_file():
+        raise FlowError(f"no OpenROAD-flow-scripts Makefile in {flow_home}")
+
+    orfs = work / "orfs"
+    env = os.environ | {"WORK_HOME": str(orfs), "PDK_ROOT": str(pdk_root), "FLOW_HOME": str(flow_home)}
+    run(["make", "-C", str(flow_home), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
+         f"WORK_HOME={orfs}", "finish"], work / "flow.log", env, FLOW_TIMEOUT_S)
+
+    base = "sky130hd/guasm_logic/base"
+    results = orfs / "results" / base
+    logs = orfs / "logs" / base
+    for needed in (results / "6_final.odb", results / "6_final.spef", logs / "5_2_route.json"):
+        if not needed.is_file():
+            raise FlowError(f"the flow left no {needed}")
+
+    reports = {}
+    for library, liberty in LIBRARIES.items():
+        log = work / f"timing_{library}.rpt"
+        timing_env = env | {
+            "GUASM_LIBRARY": library,
+            "GUASM_LIBERTY": str(pdk_root / "sky130A" / LIBERTY / liberty),
+            "GUASM_ODB": str(results / "6_final.odb"),
+            "GUASM_SPEF": str(results / "6_final.spef"),
+            "GUASM_SDC": str(FLOW / "guasm_logic.sdc"),
+        }
+        run(["openroad", "-exit", "-no_init", "-no_splash", str(FLOW / "guasm_timing.tcl")],
+            log, timing_env, TIMING_TIMEOUT_S)
+        reports[library] = parse_timing_report(log.read_text(), library)
+
+    violations = parse_route_metrics((logs / "5_2_route.json").read_text())
+    values, skew_library = figures(reports, violations)
+    area = cell_area(logs / "6_report.json")
+
+    for name, value in values.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    print(f"gray_skew_library = {skew_library}")
+    for library in LIBRARIES:
+        print(f"pulse_width_slack_{library}_ns = {reports[library]['pulse_width_slack_ns']:.4f}")
+    print(f"cell_area_um2 = {area:.1f}")
+
+
+def cell_area(path):
+    if not path.is_file():
+        raise FlowError(f"the flow left no {path}")
+    key = "finish__design__instance__area"
+    try:
+        metrics = json.loads(path.read_text())
+        return finite(str(metrics[key]), key)
+    except (json.JSONDecodeError, KeyError) as error:
+        raise ReportError(f"{path.name}: no {key} ({error})") from None
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (FlowError, ReportError) as error:
+        print(f"flow failed: {error}", file=sys.stderr)
+        sys.exit(1)
