@@ -113,8 +113,8 @@ a wide margin.
 =========== ================= ============================================
 settle      Calibration time  Source
 =========== ================= ============================================
-50 cycles   26.22 us          model bench, every corner (calibration_time)
-100 cycles  27.73 us          RTL testbench
+50 cycles   26.33 us          model bench, every corner (calibration_time)
+100 cycles  27.84 us          RTL testbench
 =========== ================= ============================================
 
 3.4 Power-up
@@ -140,7 +140,147 @@ the row says otherwise. The source says whether a figure comes from the
 model, from the extracted core (with the shaper and the kit cells as
 schematics) or from the logic alone.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 22 30
+
+   * - Row
+     - Limit
+     - Worst (where)
+     - Source
+   * - function_typical: 1.70 V read after calibration, 0.5 us windows
+     - at most 45 mV
+     - 0.5 mV (tt)
+     - extracted core, logic in d_cosim (whole bench)
+   * - function_corners: the same at every corner
+     - at most 45 mV
+     - 3.75 mV (ff_hot)
+     - extracted core, logic in d_cosim (whole bench)
+   * - ring_frequency: 1.62 and 1.98 V, -40 and 105 C
+     - 220 to 650 MHz
+     - 237.6 to 599.3 MHz (ss_cold, ff_hot)
+     - extracted core (ring bench)
+   * - dc_accuracy: 1.65, 1.70, 1.90, 1.95 V, 4 us windows, 30 samples,
+       mean plus and minus 3 sigma
+     - at most 8 mV
+     - 2.94 mV (ff_hot); tt 2.58, ss_cold 1.73
+     - model fitted to each sample's extracted core (model bench)
+   * - dc_accuracy_stretch: the same at tt without samples
+     - at most 4 mV
+     - 2.0 mV (tt)
+     - model (model bench)
+   * - droop: second 500 ns window after a 100 mV step with a 5 ns edge
+     - at most 25 mV
+     - 5.625 mV (ff_hot); tt 3.25, ss_cold 0.875
+     - model (model bench)
+   * - droop_stretch: second 250 ns window, tt
+     - at most 25 mV
+     - 7.25 mV (tt)
+     - model (model bench)
+   * - noise: estimate at a 4 us window
+     - at most 0.5 mV rms
+     - 0.030 mV rms (tt); ss_cold 0.021
+     - extracted ring, schematic held stage (noise bench)
+   * - active_current: from VDD1, tt, 1.80 V
+     - at most 150 uA
+     - 108.0 uA (tt)
+     - extracted core (active bench)
+   * - disabled_current: from VDD1, ff, 1.98 V, 105 C
+     - at most 2 uA
+     - 0.0003 uA (ff_hot)
+     - extracted core (disabled bench)
+   * - startup: enable to the first full-swing shaper edge
+     - at most 20 ns
+     - 3.51 ns (ss_cold)
+     - extracted core (startup bench)
+   * - calibration_time: reset release to cal_done, 8 us windows, settle 50
+     - at most 30 us
+     - 26.33 us (every corner)
+     - logic against the model (model bench)
+   * - model_agreement: model against fresh extracted runs at 1.62, 1.80
+       and 1.98 V
+     - at most 1%
+     - 0.0059% (ss_cold)
+     - model and extracted core (model bench)
+   * - drift: reading shift per degree after calibration at 27 C
+     - reported
+     - -0.82 mV/C (tt), +0.82 (ss_cold), -0.875 (ff_hot)
+     - model with temperature terms fitted to the extracted core
+   * - logic_bench: failed checks of the self-checking bench
+     - 0
+     - 0 of 23 checks
+     - logic (RTL) around the model, Icarus
+   * - reset_test: outputs unknown after reset
+     - 0
+     - 0
+     - logic (RTL), Icarus
+   * - setup_slack_slow, hold_slack_slow: ss_n40C_1v60, 5% derate
+     - at least 0 ns
+     - +0.020 ns, +0.299 ns
+     - routed logic (flow bench)
+   * - setup_slack_fast, hold_slack_fast: ff_n40C_1v95, 5% derate
+     - at least 0 ns
+     - +0.599 ns, +0.118 ns
+     - routed logic (flow bench)
+   * - route_violations: left after detailed routing
+     - 0
+     - 0
+     - routed logic (flow bench)
+   * - powerup: VDD1 current with the clean domain at 0 V (project)
+     - at most 2 uA
+     - 0.53 uA (ss_cold)
+     - extracted core (powerup bench)
+   * - powerup_cross: VCAL current with both rails up (project)
+     - at most 0.1 uA
+     - 0.0038 uA (ff_hot)
+     - extracted core (powerup bench)
+   * - powerup_headers_off: largest Vsg of PA and PB (project)
+     - at most 0.3 V
+     - 0.072 V (ss_cold)
+     - extracted core (powerup bench)
+   * - ring_dfdv: ring df/dV (project)
+     - at least 300 MHz/V
+     - 334.7 MHz/V (ss_cold, 105 C, 1.98 V)
+     - extracted core (ring bench)
+   * - vss1_shift: VSS1 at 0 against 100 mV, as a reading shift (project)
+     - at most 0.95 mV
+     - 0.0036 mV (tt, 105 C, 1.98 V)
+     - extracted core (ring bench)
+   * - header_offset: PA against PB on one core, 30 samples, 3 sigma
+       (project)
+     - -0.7 to 0.7 mV
+     - -0.059 to 0.065 mV (ff_hot)
+     - extracted core (header offset bench)
+   * - dc_nominal: the DC figure at tt without samples (project)
+     - at most 8 mV
+     - 2.0 mV (tt)
+     - model (model bench)
+   * - model_shape: model against held-out extracted runs, both headers
+       (project)
+     - at most 0.02%
+     - 0.0059% (ss_cold)
+     - model and extracted core (model bench)
+   * - vss1_cross: calibrated at one VSS1, read at the other (project)
+     - at most 8 mV
+     - 3.125 mV (ff_hot)
+     - model (model bench)
+   * - header_offset_model: fitted PA to PB offset at 1.80 V (project)
+     - -0.7 to 0.7 mV
+     - -0.009 mV (tt)
+     - model (model bench)
+   * - gray_skew: Gray bus skew at the first synchroniser flops (project)
+     - at most 0.2 ns
+     - 0.074 ns (slow library)
+     - routed logic (flow bench)
+
+Two figures are printed beside these rows without a limit: the held
+stage's input-referred noise from 1 kHz to 250 kHz (noise_slow, 0.062 mV
+rms at tt and 0.063 at ss_cold, schematic held stage) and the header offset
+without mismatch (header_offset_nominal, -0.0003 to 0.0002 mV over the
+corners, extracted core). signoff labels every row that simulates
+transistors "met on the schematic", because the shaper and the kit cells
+around the core are not drawn, although the core in them is the extracted
+one.
 
 4.2 Corners
 -----------
@@ -202,12 +342,16 @@ the calibration points plus one count of quantisation.
 
 .. image:: reading_error.png
 
-SWEEP_SENTENCE
+The largest error over the sweep is 2.125 mV at tt, 1.75 mV at ss_cold and
+2.875 mV at ff_hot, against 8 mV (``make sweep`` of 2026-12-24, model fitted
+to the extracted core at each corner, nominal, no mismatch).
 
 Accuracy holds at the calibration temperature. The drift is the reading's
 shift per degree after calibration at 27 C, over -40 to 105 C, from the
 model with temperature terms fitted to extracted runs at the three
-temperatures. DRIFT_SENTENCE A system that needs the specification's 8 mV
+temperatures. It is -0.82 mV/C at tt, +0.82 mV/C at ss_cold and -0.875 mV/C at ff_hot
+(drift row, model bench), so 10 C of change after calibration moves a
+reading by about 8 mV. A system that needs the specification's 8 mV
 over temperature must recalibrate when the die temperature moves by more
 than a few degrees.
 
@@ -219,12 +363,12 @@ each corner (1.80 to 1.70 V at tt, 1.72 to 1.62 V at ss_cold and 1.98 to
 1.88 V at ff_hot) at eight phases of a read window. The reading of the
 second 500 ns window after the step is compared with the final value. The
 trace below shows every reading around a step that starts 40% into a
-window (``make sweep``, model, doc/droop_trace.csv). The ring follows its
-supply within a period, so the first full window after the step is already
-within quantisation of the final value. In the model the ring follows the
-supply without lag. The extracted core's VR settles within about 1 ns of a
-step through the header, which the 1.2 ns settle of the model bench's
-points already covers.
+window (``make sweep``, model, doc/droop_trace.csv). In the model the ring
+follows the supply without lag, so the first full window after the step is
+already within quantisation of the final value. The model is fitted to
+extracted-core periods timed from 1.2 ns after each step of the bench's
+stepped transient; the extracted ring's own settling within that 1.2 ns is
+not part of the model.
 
 .. image:: droop.png
 
@@ -235,7 +379,8 @@ ngspice has no periodic noise analysis and its devices are silent in
 transient, so the noise is an estimate. The noise bench runs .noise on one
 ring stage held at its trip point, takes its output noise over its edge rate
 as edge jitter that adds from edge to edge over the window, and converts it
-to a reading through df/dV. NOISE_SENTENCE Much of the stage's output
+to a reading through df/dV. The noise row gives 0.030 mV rms at tt and 0.021 mV rms at ss_cold,
+against 0.5 mV rms. Much of the stage's output
 noise lies below 1/T of the window, where a slow offset moves the rising
 and falling crossings of a node in opposite directions and largely cancels
 over a period, so the row overstates that part. noise_slow counts instead
@@ -251,12 +396,22 @@ bench at tt.
 
 The ring frequency through each header is shown below against the selected
 rail at each corner, from the model bench's extracted-core runs (fit grid
-and held-out points of the sweep run). PA and PB lie within 0.07% of each
-other, the difference being PB's drop across the calibration source.
+and held-out points of the ``make sweep`` run). At this scale the PA and PB
+curves lie on top of each other.
 
 .. image:: frequency.png
 
-CURRENT_TABLE
+The currents of the core are given below, from the extracted core in the
+CI run of section 9.
+
+============================================== ============ =========== ==================
+Current                                        Value        Corner      Bench
+============================================== ============ =========== ==================
+From VDD1, ring running, 1.80 V                108.0 uA     tt          active
+From VDD1, disabled, 1.98 V, 105 C             0.0003 uA    ff_hot      disabled
+From VDD1, rails ramping, clean domain at 0 V  0.53 uA      ss_cold     powerup
+From VCAL, both rails up, clean domain at 0 V  0.0038 uA    ff_hot      powerup
+============================================== ============ =========== ==================
 
 7. Layout
 =========
@@ -265,7 +420,8 @@ The core is drawn by layout/guasm_core.py and checked in the kit's KLayout
 deck, Magic and netgen. PA and PB sit in the middle, mirrored about the
 core's axis with a dummy finger at each end, below their up-shifters and gate
 drivers. The ring row lies at the bottom in its deep n-well tub, with the
-five MIM loads over it. The core measures AREA_SENTENCE
+five MIM loads over it. The core measures 1017 um2 (guasm_core.area_um2 of ``signoff run
+signoff/guasm_core.toml``), with 151 fF of extracted wiring.
 
 .. image:: guasm_core_layout.png
 
@@ -275,7 +431,19 @@ five MIM loads over it. The core measures AREA_SENTENCE
 The logic is checked by a self-checking bench around the model (23 checks),
 by an Icarus reset test that counts unknown outputs after reset with both
 clocks running, and by the kit's stock OpenROAD flow (sky130hd).
-FLOW_SENTENCE
+The flow (flow/run_flow.py) synthesises the logic with the slow and the
+fast library loaded, places it at 25% utilisation, builds the clock trees,
+repairs timing after the tree and routes it. The routed design is then timed
+in each library alone with its parasitics. clk is constrained at 100 MHz,
+ring_clk at 2.101 ns in the slow library (the ring's ss maximum of 432.6 MHz
+plus 10%) and 1.538 ns in the fast one (650 MHz), with the shaper's worst
+high time of 47.1% in its waveform, and a 5% derate on cells and nets. The
+Gray crossing carries a maximum delay of one ring_clk period and a minimum
+of 0, and its bus skew is the gray_skew row. The logic holds 8,946 cells
+(982 flops) of 64,473 um2, taps included, in a die of 211,149 um2 (flow
+bench of the CI run; ORFS metrics of the same run for the cell and die
+counts). The worst setup path at the slow library is the ring counter's
+nibble flag (+0.020 ns).
 
 9. Sign-off and open items
 ==========================

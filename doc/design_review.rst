@@ -55,7 +55,7 @@ The findings are listed in the order of the review.
      - cal_req 0 parks the source at 1.80 V. VCAL must stay 1.62 to 1.98 V
        above VSS1 whenever VDD1 is up.
      - Whole bench, which prints the parked level (park_level_v), and the
-       header reverse bench at ff_hot in the crossing runs (doc/crossings.rst)
+       header reverse bench at ff_hot in the GUASM crossing runs, section 5
    * - DR4
      - A 100 mV droop from 1.62 V left the sensed range at ss_cold.
      - Serious
@@ -77,9 +77,14 @@ The findings are listed in the order of the review.
      - Gray bus skew of one ring period moved each sample by up to 0.7
        period (4.2 mV at ff_hot).
      - Serious
-     - Skew into the first synchroniser flops held within 0.2 ns by a
-       maximum and minimum delay on the crossing, budgeted at 0.3 mV.
-     - gray_skew, a project row printed by the flow bench
+     - Skew into the first synchroniser flops held within 0.2 ns, budgeted
+       at 0.3 mV. The crossing carries a maximum delay of one ring_clk
+       period and a minimum of 0. Every bit leaves its own reset flop with
+       one load: Gray bit 15 is stored inverted, so that no bit needs a flop
+       that sets on clear, and bit 0 toggles on its own rather than share
+       binary[1]'s flop.
+     - gray_skew, a project row printed by the flow bench: 0.074 ns at the
+       slow library in the CI run recorded in the README
    * - DR7
      - With the clean domain absent, up-shifters power up at random: both
        headers on (about 0.9 mA), or the ring running while disabled.
@@ -95,8 +100,9 @@ The findings are listed in the order of the review.
        with the shaper's worst duty in the waveform.
      - setup_slack_slow, hold_slack_slow, setup_slack_fast and
        hold_slack_fast (flow bench), each library timed with its own ring_clk
-       period. The ring bench gives the ss maximum (432.6 MHz at ss, 1.98 V,
-       -40 C on the extracted core).
+       period: +0.020 and +0.299 ns (slow), +0.599 and +0.118 ns (fast) in
+       the CI run recorded in the README. The ring bench gives the ss maximum (432.6 MHz
+       at ss, 1.98 V, -40 C on the extracted core).
    * - DR9
      - A header fault aimed at the 90-run mismatch row would add about 45
        minutes to CI.
@@ -158,7 +164,7 @@ The findings are listed in the order of the review.
      - Minor
      - Measure it.
      - Header reverse bench at ff, 105 C, run once outside CI by ``make
-       crossings`` (doc/crossings.rst, extracted core): about 1.1 uA flows
+       crossings`` (GUASM crossing runs, section 5, extracted core): about 1.1 uA flows
        backwards and the count shifts by 0.08 mV (PB) and 0.10 mV (PA) as a
        reading. The whole bench calibrates with VDD1 at the corner's supply, so
        at ss_cold VCAL reaches 1.98 V against 1.62 V.

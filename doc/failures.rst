@@ -274,8 +274,18 @@ source that architecture section 8 names, so it stays.
 *Fix.* Three periods after a 1.2 ns settle, each point held only as long as
 the slowest ring of its process needs, the parser checking that every timed
 window closes inside its own point. Three periods agree with eight within
-0.003% at ss_cold. The nominal run takes 58 to 60 s of CPU at every corner
-and a mismatch sample 15 s (signoff sim, 2026-12-24).
+0.003% at ss_cold. The nominal run then took 58 to 60 s of CPU at every
+corner and a mismatch sample 15 s (signoff sim, 2026-12-24).
+
+On a later machine the same nominal run at ss_cold took 67 s of ngspice CPU
+when run alone. Two periods in place of three brought it to 61 s, but moved
+the drift figure from 0.82 to 1.14 mV/C, so three stay. The transient's
+relative tolerance was relaxed from 1e-4 to 2e-4 instead: the run alone
+then takes 54 s at ss_cold, 48 s at tt and 55 s at ff_hot, a mismatch sample
+15 s, and the held-out model error at ss_cold moves from 0.0059% to 0.0060%
+(signoff sim of the model bench, one corner at a time, 2026-12-24). With
+three corners running at once the nominal runs take 58 to 65 s of CPU
+each.
 
 13. Model shape error near 0.02% at ss_cold and ff_hot
 ======================================================

@@ -112,7 +112,7 @@ def deck(header_path, netlist_path, steps, process, temp, vdd_idle, vss1, vdd_cl
         "xshaper lvl_out ring_clk vdd vss guasm_shaper",
         "xload   ring_clk vss vss vdd vdd clk_out sky130_fd_sc_hd__clkbuf_1",
         "",
-        ".options reltol=1e-4",
+        ".options reltol=2e-4",
         ".control",
         "save v(xcore.xring_n5) v(xcore.vr) v(vss1) v(vdd1) v(vcal) v(ring_clk) i(vsense) i(vlevel)",
         f"tran 20p {time:.9g}",

@@ -27,32 +27,54 @@ Solid-State Circuits, vol. 42, no. 4, April 2007.
 ## 1. Results
 
 The table below is the specification table of the `signoff run
-signoff/guasm.toml` made by `.ci/run` on a clean clone (SIGNOFF OPEN,
+signoff/guasm.toml` made by `.ci/run` on a clean clone (SIGNOFF_VERDICT,
 2026-12-24, 8 cores). The core (headers, ring and level shifter) is
 simulated from its extracted layout, with Magic's capacitance-only
 extraction. The shaper and the kit cells around it are schematics, with
 junction areas and estimated wire loads. The whole-circuit rows run the
-logic in d_cosim through Verilator. No model figure exists yet. Because the
-shaper and the kit cells are not drawn, signoff's own table labels these rows
-as schematic runs, although the core in them is the extracted one.
+logic in d_cosim through Verilator. The model rows come from the model
+bench, which fits a real-number SystemVerilog model to the extracted core's
+own runs at the corner (and at each mismatch sample) and runs the logic
+against it in Icarus. Because the shaper and the kit cells are not drawn,
+signoff's own table labels the transistor and model rows as schematic runs,
+although the core in them is the extracted one.
 
 | Row | Limit | Worst | Where | Source |
 | --- | --- | --- | --- | --- |
 | function_typical: 1.70 V read after calibration, 0.5 us windows | at most 45 mV | 0.5 mV | tt | extracted core and logic |
 | function_corners: the same at every corner | at most 45 mV | 3.75 mV | ff_hot | extracted core and logic |
 | ring_frequency: 1.62 and 1.98 V, -40 and 105 C | 220 to 650 MHz | 237.6 to 599.3 MHz | ss_cold, ff_hot | extracted core |
+| dc_accuracy: 1.65 to 1.95 V, 4 us windows, 30 samples, 3 sigma | at most 8 mV | 2.94 mV | ff_hot | model of each sample's extracted core |
+| dc_accuracy_stretch: the same at tt without samples | at most 4 mV | 2.0 mV | tt | model |
+| droop: second 500 ns window after a 100 mV step | at most 25 mV | 5.625 mV | ff_hot | model |
+| droop_stretch: second 250 ns window | at most 25 mV | 7.25 mV | tt | model |
 | noise: estimate from .noise at a 4 us window | at most 0.5 mV rms | 0.030 mV rms | tt | extracted ring, schematic held stage |
 | active_current: from VDD1, tt, 1.80 V | at most 150 uA | 108.0 uA | tt | extracted core |
 | disabled_current: from VDD1, ff, 1.98 V, 105 C | at most 2 uA | 0.0003 uA | ff_hot | extracted core |
 | startup: enable to first full-swing shaper edge | at most 20 ns | 3.51 ns | ss_cold | extracted core |
+| calibration_time: 8 us windows, settle 50 | at most 30 us | 26.33 us | every corner | logic against the model |
+| model_agreement: fresh extracted runs at 1.62, 1.80, 1.98 V | at most 1% | 0.0059% | ss_cold | model and extracted core |
+| drift: reading shift per degree after calibration at 27 C | reported | -0.82 to +0.82 mV/C | tt, ss_cold, ff_hot (-0.875) | model |
+| logic_bench: failed checks of 23 | 0 | 0 | | logic around the model |
+| reset_test: outputs unknown after reset | 0 | 0 | | logic |
+| setup_slack_slow, hold_slack_slow | at least 0 ns | +0.020, +0.299 ns | ss_n40C_1v60 | routed logic |
+| setup_slack_fast, hold_slack_fast | at least 0 ns | +0.599, +0.118 ns | ff_n40C_1v95 | routed logic |
+| route_violations | 0 | 0 | | routed logic |
 | powerup: VDD1 current with the clean domain at 0 V | at most 2 uA | 0.53 uA | ss_cold | extracted core |
 | powerup_cross: VCAL current with both rails up | at most 0.1 uA | 0.0038 uA | ff_hot | extracted core |
 | powerup_headers_off: largest Vsg of PA and PB | at most 0.3 V | 0.072 V | ss_cold | extracted core |
 | ring_dfdv: df/dV of the ring | at least 300 MHz/V | 334.7 MHz/V | ss_cold, 105 C, 1.98 V | extracted core |
 | vss1_shift: VSS1 at 0 against 100 mV, as a reading shift | at most 0.95 mV | 0.0036 mV | tt, 105 C, 1.98 V | extracted core |
 | header_offset: PA against PB on one core, 30 samples, 3 sigma | -0.7 to 0.7 mV | -0.059 to 0.065 mV | ff_hot | extracted core |
-| dc_accuracy, droop, calibration_time, model_agreement | see the limits file | not measured | | model not built yet |
-| logic_bench, reset_test, slack and routing rows | see the limits file | not measured | | not built yet |
+| dc_nominal: the DC figure at tt without samples | at most 8 mV | 2.0 mV | tt | model |
+| model_shape: held-out extracted runs, both headers | at most 0.02% | 0.0059% | ss_cold | model and extracted core |
+| vss1_cross: calibrated at one VSS1, read at the other | at most 8 mV | 3.125 mV | ff_hot | model |
+| header_offset_model: fitted PA to PB offset | -0.7 to 0.7 mV | -0.009 mV | tt | model |
+| gray_skew: Gray bus skew at the first synchroniser flops | at most 0.2 ns | 0.074 ns | slow library | routed logic |
+
+The planted faults (ring load unit, header width, Gray decode and the
+core's contact spacing) are each caught by the check they aim at, in the
+same CI run.
 
 The ring centre at tt, 1.80 V, 27 C is 391.6 MHz (active bench), with
 margins of 8.0% to 220 MHz and 7.8% to 650 MHz at the extremes.
