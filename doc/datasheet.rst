@@ -163,19 +163,19 @@ schematics) or from the logic alone.
    * - dc_accuracy: 1.65, 1.70, 1.90, 1.95 V, 4 us windows, 30 samples,
        mean plus and minus 3 sigma
      - at most 8 mV
-     - 2.94 mV (ff_hot); tt 2.58, ss_cold 1.73
+     - 3.27 mV (ff_hot); tt 2.70, ss_cold 1.95
      - model fitted to each sample's extracted core (model bench)
    * - dc_accuracy_stretch: the same at tt without samples
      - at most 4 mV
-     - 2.0 mV (tt)
+     - 1.875 mV (tt)
      - model (model bench)
    * - droop: second 500 ns window after a 100 mV step with a 5 ns edge
      - at most 25 mV
-     - 5.625 mV (ff_hot); tt 3.25, ss_cold 0.875
+     - 5.75 mV (ff_hot); tt 3.375, ss_cold 2.75
      - model (model bench)
    * - droop_stretch: second 250 ns window, tt
      - at most 25 mV
-     - 7.25 mV (tt)
+     - 7.375 mV (tt)
      - model (model bench)
    * - noise: estimate at a 4 us window
      - at most 0.5 mV rms
@@ -200,11 +200,11 @@ schematics) or from the logic alone.
    * - model_agreement: model against fresh extracted runs at 1.62, 1.80
        and 1.98 V
      - at most 1%
-     - 0.0059% (ss_cold)
+     - 0.0060% (ss_cold)
      - model and extracted core (model bench)
    * - drift: reading shift per degree after calibration at 27 C
      - reported
-     - -0.82 mV/C (tt), +0.82 (ss_cold), -0.875 (ff_hot)
+     - -0.83 mV/C (tt), +0.82 (ss_cold), -0.875 (ff_hot)
      - model with temperature terms fitted to the extracted core
    * - logic_bench: failed checks of the self-checking bench
      - 0
@@ -253,20 +253,20 @@ schematics) or from the logic alone.
      - extracted core (header offset bench)
    * - dc_nominal: the DC figure at tt without samples (project)
      - at most 8 mV
-     - 2.0 mV (tt)
+     - 1.875 mV (tt)
      - model (model bench)
    * - model_shape: model against held-out extracted runs, both headers
        (project)
      - at most 0.02%
-     - 0.0059% (ss_cold)
+     - 0.0060% (ss_cold)
      - model and extracted core (model bench)
    * - vss1_cross: calibrated at one VSS1, read at the other (project)
      - at most 8 mV
-     - 3.125 mV (ff_hot)
+     - 2.625 mV (ff_hot)
      - model (model bench)
    * - header_offset_model: fitted PA to PB offset at 1.80 V (project)
      - -0.7 to 0.7 mV
-     - -0.009 mV (tt)
+     - -0.010 mV (tt)
      - model (model bench)
    * - gray_skew: Gray bus skew at the first synchroniser flops (project)
      - at most 0.2 ns
@@ -349,7 +349,7 @@ to the extracted core at each corner, nominal, no mismatch).
 Accuracy holds at the calibration temperature. The drift is the reading's
 shift per degree after calibration at 27 C, over -40 to 105 C, from the
 model with temperature terms fitted to extracted runs at the three
-temperatures. It is -0.82 mV/C at tt, +0.82 mV/C at ss_cold and -0.875 mV/C at ff_hot
+temperatures. It is -0.83 mV/C at tt, +0.82 mV/C at ss_cold and -0.875 mV/C at ff_hot
 (drift row, model bench), so 10 C of change after calibration moves a
 reading by about 8 mV. A system that needs the specification's 8 mV
 over temperature must recalibrate when the die temperature moves by more
@@ -448,6 +448,28 @@ nibble flag (+0.020 ns).
 9. Sign-off and open items
 ==========================
 
-SIGNOFF_SENTENCE
+The figures of this datasheet come, unless a section names another run,
+from ``.ci/run`` on a clean clone with an empty HOME (2026-12-24, 8 cores,
+25 minutes). It ran the project's tests and ``signoff run`` on both
+configurations. ``signoff run signoff/guasm.toml`` ended in SIGNOFF PASS:
+all 29 rows of the specification and of the project met, and the three
+planted faults (ring load unit, header width, Gray decode) each caught by
+the row it aims at. ``signoff run signoff/guasm_core.toml`` ended in
+SIGNOFF PASS: DRC, LVS and extraction of the drawn core, its two rows and
+its planted contact-spacing fault.
 
-OPEN_ITEMS
+No item stands open: the open list (signoff/pending) holds no row. The
+following are not checked, and are stated here so that a user does not read
+them as checked.
+
+- The shaper and the kit cells around the core are simulated as schematics;
+  only the core is drawn and extracted.
+- The logic's routed layout is checked by the flow's own detailed router
+  (route_violations) and timed in two libraries, but it is not put through
+  a DRC or LVS run of its own, and no layout joins the logic to the core.
+- Noise is an estimate from .noise of one held stage (section 5.3); ngspice
+  has no periodic noise analysis.
+- The drift figure assumes that the calibration source holds its levels
+  over temperature.
+- The CI job was timed on 8 cores only. Its CPU time suggests about 70
+  to 80 minutes on 2 cores, which was not measured.

@@ -27,7 +27,7 @@ Solid-State Circuits, vol. 42, no. 4, April 2007.
 ## 1. Results
 
 The table below is the specification table of the `signoff run
-signoff/guasm.toml` made by `.ci/run` on a clean clone (SIGNOFF_VERDICT,
+signoff/guasm.toml` made by `.ci/run` on a clean clone (SIGNOFF PASS,
 2026-12-24, 8 cores). The core (headers, ring and level shifter) is
 simulated from its extracted layout, with Magic's capacitance-only
 extraction. The shaper and the kit cells around it are schematics, with
@@ -44,17 +44,17 @@ although the core in them is the extracted one.
 | function_typical: 1.70 V read after calibration, 0.5 us windows | at most 45 mV | 0.5 mV | tt | extracted core and logic |
 | function_corners: the same at every corner | at most 45 mV | 3.75 mV | ff_hot | extracted core and logic |
 | ring_frequency: 1.62 and 1.98 V, -40 and 105 C | 220 to 650 MHz | 237.6 to 599.3 MHz | ss_cold, ff_hot | extracted core |
-| dc_accuracy: 1.65 to 1.95 V, 4 us windows, 30 samples, 3 sigma | at most 8 mV | 2.94 mV | ff_hot | model of each sample's extracted core |
-| dc_accuracy_stretch: the same at tt without samples | at most 4 mV | 2.0 mV | tt | model |
-| droop: second 500 ns window after a 100 mV step | at most 25 mV | 5.625 mV | ff_hot | model |
-| droop_stretch: second 250 ns window | at most 25 mV | 7.25 mV | tt | model |
+| dc_accuracy: 1.65 to 1.95 V, 4 us windows, 30 samples, 3 sigma | at most 8 mV | 3.27 mV | ff_hot | model of each sample's extracted core |
+| dc_accuracy_stretch: the same at tt without samples | at most 4 mV | 1.875 mV | tt | model |
+| droop: second 500 ns window after a 100 mV step | at most 25 mV | 5.75 mV | ff_hot | model |
+| droop_stretch: second 250 ns window | at most 25 mV | 7.375 mV | tt | model |
 | noise: estimate from .noise at a 4 us window | at most 0.5 mV rms | 0.030 mV rms | tt | extracted ring, schematic held stage |
 | active_current: from VDD1, tt, 1.80 V | at most 150 uA | 108.0 uA | tt | extracted core |
 | disabled_current: from VDD1, ff, 1.98 V, 105 C | at most 2 uA | 0.0003 uA | ff_hot | extracted core |
 | startup: enable to first full-swing shaper edge | at most 20 ns | 3.51 ns | ss_cold | extracted core |
 | calibration_time: 8 us windows, settle 50 | at most 30 us | 26.33 us | every corner | logic against the model |
-| model_agreement: fresh extracted runs at 1.62, 1.80, 1.98 V | at most 1% | 0.0059% | ss_cold | model and extracted core |
-| drift: reading shift per degree after calibration at 27 C | reported | -0.82 to +0.82 mV/C | tt, ss_cold, ff_hot (-0.875) | model |
+| model_agreement: fresh extracted runs at 1.62, 1.80, 1.98 V | at most 1% | 0.0060% | ss_cold | model and extracted core |
+| drift: reading shift per degree after calibration at 27 C | reported | -0.875 to +0.82 mV/C | ff_hot, ss_cold (tt -0.83) | model |
 | logic_bench: failed checks of 23 | 0 | 0 | | logic around the model |
 | reset_test: outputs unknown after reset | 0 | 0 | | logic |
 | setup_slack_slow, hold_slack_slow | at least 0 ns | +0.020, +0.299 ns | ss_n40C_1v60 | routed logic |
@@ -66,10 +66,10 @@ although the core in them is the extracted one.
 | ring_dfdv: df/dV of the ring | at least 300 MHz/V | 334.7 MHz/V | ss_cold, 105 C, 1.98 V | extracted core |
 | vss1_shift: VSS1 at 0 against 100 mV, as a reading shift | at most 0.95 mV | 0.0036 mV | tt, 105 C, 1.98 V | extracted core |
 | header_offset: PA against PB on one core, 30 samples, 3 sigma | -0.7 to 0.7 mV | -0.059 to 0.065 mV | ff_hot | extracted core |
-| dc_nominal: the DC figure at tt without samples | at most 8 mV | 2.0 mV | tt | model |
-| model_shape: held-out extracted runs, both headers | at most 0.02% | 0.0059% | ss_cold | model and extracted core |
-| vss1_cross: calibrated at one VSS1, read at the other | at most 8 mV | 3.125 mV | ff_hot | model |
-| header_offset_model: fitted PA to PB offset | -0.7 to 0.7 mV | -0.009 mV | tt | model |
+| dc_nominal: the DC figure at tt without samples | at most 8 mV | 1.875 mV | tt | model |
+| model_shape: held-out extracted runs, both headers | at most 0.02% | 0.0060% | ss_cold | model and extracted core |
+| vss1_cross: calibrated at one VSS1, read at the other | at most 8 mV | 2.625 mV | ff_hot | model |
+| header_offset_model: fitted PA to PB offset | -0.7 to 0.7 mV | -0.010 mV | tt | model |
 | gray_skew: Gray bus skew at the first synchroniser flops | at most 0.2 ns | 0.074 ns | slow library | routed logic |
 
 The planted faults (ring load unit, header width, Gray decode and the
@@ -145,27 +145,38 @@ Icarus, Yosys, Magic, netgen, KLayout, signoff and the SKY130 kit under
 `make sim CORNER=ff_hot` runs another corner, `make gds` draws the core into
 build/gds, `make plot` redraws its picture, `make crossings` runs the short
 benches at the crossing corners (outside CI), `make tables` regenerates the
-sizing tables, and `bash .ci/run` is the CI job.
+sizing tables, and `bash .ci/run` is the CI job. Outside CI, `make sweep`
+fits the model at every corner and writes the reading from 1.62 to 1.98 V
+in 10 mV steps and a droop trace to doc/, and `make curves` draws the
+datasheet's plots from that run. The datasheet (GUASM supply monitor,
+SKY130) describes the IP for its user.
 
 ## 5. Run times
 
 The times below were measured on this machine (8 cores, one thread for each
 ngspice run) in the CI run of section 1, on a clean clone with an empty HOME.
+Bench times are wall times of one run while the other benches shared the
+cores.
 
 | Run | Time |
 | --- | --- |
-| Whole circuit on the extracted core, tt (6 us transient) | 9.0 min |
-| Whole circuit on the extracted core, ss_cold | 8.5 min |
-| Whole circuit on the extracted core, ff_hot | 9.5 min |
-| Header offset bench, one sample at ff_hot | 17 to 18 s of analysis |
-| `signoff run signoff/guasm.toml`, spec check | 9.5 min |
-| `signoff run signoff/guasm.toml`, ring load fault | 2.2 min |
+| Whole circuit on the extracted core, tt (6 us transient) | 11.9 min |
+| Whole circuit on the extracted core, ss_cold | 10.4 min |
+| Whole circuit on the extracted core, ff_hot | 12.6 min |
+| Model bench, nominal run (fit grid, held-out, VSS1 and temperature points) | 53 to 57 s; ngspice CPU 49 s (tt), 46 s (ss_cold), 46 s (ff_hot) |
+| Model bench, one mismatch sample | ngspice CPU 11 to 18 s |
+| Header offset bench, one sample at ff_hot | about 21 s |
+| Flow bench (OpenROAD flow on 3 threads, then two timing runs) | 7.4 min |
+| `signoff run signoff/guasm.toml`, spec check | 16.4 min |
+| `signoff run signoff/guasm.toml`, the three planted faults | 7.2 min |
 | `signoff run signoff/guasm_core.toml`, whole | under 1 min |
-| Whole `.ci/run` | 12.7 min |
+| Whole `.ci/run` | 25.2 min (7,660 s of user CPU) |
 
-The job was not timed on 2 cores. By estimate from these times, the three
-whole-circuit runs take two rounds there (about 19 minutes) and the other
-runs about 44 minutes of CPU, so the job should take about 40 minutes.
+Run alone on an idle machine, one model nominal run took 48 s of ngspice
+CPU at tt, 54 s at ss_cold and 55 s at ff_hot (signoff sim, one corner at a
+time). The job was not timed on 2 cores. Its 7,660 s of CPU make at least
+64 minutes there, and the three whole-circuit runs, 11 to 13 minutes each,
+leave little idle time, so the job should take about 70 to 80 minutes.
 
 ## 6. Repository
 
@@ -175,8 +186,10 @@ runs about 44 minutes of CPU, so the job should take about 40 minutes.
 | rtl/ | The logic and its d_cosim wrapper |
 | layout/ | gdstk script of the drawn core and its picture script |
 | benches/ | ngspice testbenches, the noise post script and the crossing configuration |
-| tb/ | Logic testbench with a behavioural ring |
+| model/ | Real-number SystemVerilog model of the analog top, its numpy fit, the model bench and the sweep script |
+| flow/ | The stock OpenROAD flow's settings, constraints and timing script for the logic, and the flow bench |
+| tb/ | Self-checking logic bench around the model, Icarus reset test, and the RTL testbench with a behavioural ring |
 | sizing/ | gm/ID and delay tables made in ngspice, with their generator |
 | signoff/ | Configurations of the monitor and the drawn core, the locked limits copies and the open list |
 | tests/ | pytest for the project's own measurement code, its cases, and the planted faults |
-| doc/ | Design review, crossing runs, failure notes and the layout picture |
+| doc/ | Datasheet, design review, crossing runs, failure notes, the sweep's CSV files and the plots with their script |
