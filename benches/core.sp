@@ -15,7 +15,7 @@ vvss   vss  0    0
 vclean vdd  0    {vdd_clean}
 vvss1  vss1 0    {vss1}
 vsense vdd1 vss1 {vdd}
-vcal   vcal vss1 {1.80 + 0}
+vcal   vcal vss1 1.80
 
 * Controls through kit buffers
 vsel   sel_src 0 {vdd_clean}

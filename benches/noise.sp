@@ -26,7 +26,7 @@ vclean vdd   0    {vdd_clean}
 vvss1  vss1  0    {vss1}
 vsense vdd1  vss1 {vdd}
 vstep  vdd1s vss1 {vdd + step}
-vcal   vcal  vss1 {1.80 + 0}
+vcal   vcal  vss1 1.80
 
 * Controls
 vsel   sel 0 {vdd_clean}

@@ -17,7 +17,7 @@ vvss   vss  0    0
 vclean vdd  0    0
 vvss1  vss1 0    {vss1}
 vsense vdd1 vss1 pwl 0 0 0.2u 0 1.2u {vdd}
-vcal   vcal vss1 pwl 0 0 0.2u 0 1.2u {1.80 + 0}
+vcal   vcal vss1 pwl 0 0 0.2u 0 1.2u 1.80
 
 * Controls, low with the clean domain
 voff   off_src 0 0

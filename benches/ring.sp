@@ -22,8 +22,8 @@ vvss1x  vss1x  0    {vss1_alt}
 vsense  vdd1   vss1  {vdd}
 vstep   vdd1s  vss1  {vdd + step}
 vsensex vdd1x  vss1x {vdd}
-vcal    vcal   vss1  {1.80 + 0}
-vcalx   vcalx  vss1x {1.80 + 0}
+vcal    vcal   vss1  1.80
+vcalx   vcalx  vss1x 1.80
 
 * Controls through kit buffers
 vsel    sel_src  0 {vdd_clean}

@@ -25,7 +25,9 @@ crossing.
 
 The crossing corners are set in benches/crossings/guasm_crossings.toml,
 which lies outside signoff/ because CI runs every configuration there. The
-table gives VDD1 and VCAL over VSS1, and VSS1 over the clean ground.
+table gives VDD1 over VSS1 and VSS1 over the clean ground. VCAL stands at
+1.80 V over VSS1 in every case except the header runs of section 5.2, which
+give it in their own table.
 
 ==== =================== ======= ======== ===== ======== ========= =========
 Case Corner              Process VDD1 (V) T (C) Passives Clean (V) VSS1 (mV)

@@ -423,3 +423,32 @@ and 0.2 ns. The other slack rows and route_violations passed.
 - The crossing's max delay is one ring_clk period of the library, so
   successive Gray changes reach the synchroniser in order, and the skew is
   held by the gray_skew row itself.
+
+16. Dead ring at the start of measurement never set cal_error
+=============================================================
+
+A logic bench check that forces ring_clk low at cal_done (dead_ring_at_cal_done,
+read windows of 400 cycles) failed on the RTL of the signed-off monitor.
+cal_error was still 0 800 cycles after cal_done, and no reading came. The
+sequencer discards the first read window after a header change and every
+window after a zero count, and it updated cal_error only on kept windows, so
+a ring dead from the header change left every window discarded. The same run
+showed the window in which a ring stops during measurement still giving one
+low reading with reading_valid (1349.1 mV at 1.70 V in
+ring_dies_in_measurement).
+
+*Fix.*
+
+- A zero count sets cal_error in every read window, kept or discarded. Only
+  the reading of a discarded window is dropped. The bench then sees cal_error
+  within one read window and the settle after cal_done.
+- The count window compares each sample with the one before it. A running
+  ring moves the sample by two counts or more every cycle, and on the cycle
+  that closes a window the sample is already one cycle past the window's end,
+  so a ring that stopped anywhere inside the window shows as a sample that
+  stands still. Such a window gives no reading, and the window after it is
+  discarded as after a zero count. ring_dies_in_measurement now requires no
+  reading after the ring stops (0 after the fix).
+- The clamp check's stand-in ring through PA ran at 20 MHz, which leaves the
+  sample still for four cycles in five, so it now runs at 200 MHz, which
+  still reads below zero after the stand-in's calibration.

@@ -14,7 +14,8 @@ module guasm_count_window (
   output logic        done,
   output logic [15:0] count,
   output logic [12:0] count_length,
-  output logic [12:0] window_length
+  output logic [12:0] window_length,
+  output logic        moving
 );
 
   localparam logic [15:0] GRAY_FLIP = 16'h8000;
@@ -22,6 +23,7 @@ module guasm_count_window (
   logic [15:0] gray_meta;
   logic [15:0] gray_sync;
   logic [15:0] sample;
+  logic [15:0] sample_last;
   logic [15:0] base;
   logic [12:0] remaining;
   logic        running;
@@ -44,15 +46,23 @@ module guasm_count_window (
   // and is turned back before the decode.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      gray_meta <= '0;
-      gray_sync <= '0;
-      sample    <= '0;
+      gray_meta   <= '0;
+      gray_sync   <= '0;
+      sample      <= '0;
+      sample_last <= '0;
     end else begin
-      gray_meta <= ring_gray_flip;
-      gray_sync <= gray_meta;
-      sample    <= gray_to_binary(gray_sync ^ GRAY_FLIP);
+      gray_meta   <= ring_gray_flip;
+      gray_sync   <= gray_meta;
+      sample      <= gray_to_binary(gray_sync ^ GRAY_FLIP);
+      sample_last <= sample;
     end
   end
+
+  // A running ring moves the sample by two or more counts every cycle (220
+  // MHz or faster), so a sample that stands still means a stopped ring. On
+  // the cycle done is high the sample is already one cycle past the window's
+  // end, which shows a ring that stopped anywhere inside the window.
+  assign moving = sample != sample_last;
 
   // ---------------------------------------------------------------------------
   //  Window

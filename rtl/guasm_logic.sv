@@ -32,6 +32,7 @@ module guasm_logic (
   logic        window_cancel;
   logic [12:0] window_length;
   logic        window_done;
+  logic        ring_moving;
   logic [12:0] count_length;
   logic [12:0] running_length;
   logic        measuring;
@@ -73,7 +74,8 @@ module guasm_logic (
     .done          (window_done),
     .count         (count),
     .count_length  (count_length),
-    .window_length (running_length)
+    .window_length (running_length),
+    .moving        (ring_moving)
   );
 
   guasm_sequencer sequencer (
@@ -86,6 +88,7 @@ module guasm_logic (
     .settle            (settle),
     .window_done       (window_done),
     .window_count      (count),
+    .ring_moving       (ring_moving),
     .converter_ready   (converter_ready),
     .window_start      (window_start),
     .window_continuous (window_continuous),

@@ -13,6 +13,7 @@ module guasm_sequencer (
   input  logic [9:0]  settle,
   input  logic        window_done,
   input  logic [15:0] window_count,
+  input  logic        ring_moving,
   input  logic        converter_ready,
   output logic        window_start,
   output logic        window_continuous,
@@ -273,9 +274,11 @@ module guasm_sequencer (
   assign cal_req_next  = !enable ? 2'd0 : restart ? 2'd1 : cal_req_run;
 
   // A reading started as enable falls or recalibrate rises is dropped by
-  // the converter on the next cycle, so convert leaves both inputs out.
+  // the converter on the next cycle, so convert leaves both inputs out. A
+  // window whose ring had stopped before its end is short, so its reading
+  // is dropped too.
   assign convert           = state == READ && window_done && !discard
-                           && window_count != 16'd0;
+                           && window_count != 16'd0 && ring_moving;
   assign window_continuous = state == READ;
   assign window_cancel     = state != CAL_WINDOW && state != READ;
   assign window_length     = (state == CAL_SETTLE) ? cal_length : read_window;
@@ -338,12 +341,12 @@ module guasm_sequencer (
           default: cal_count_3 <= window_count;
         endcase
 
-      // A window that follows a zero count is dropped too, because the ring
-      // may have restarted part way through it.
+      // A window that follows a zero count or a stopped ring is dropped too,
+      // because the ring may have restarted part way through it.
       if (state == READ_SETTLE)
         discard <= 1'b1;
       else if (window_done)
-        discard <= state == READ && window_count == 16'd0;
+        discard <= state == READ && (window_count == 16'd0 || !ring_moving);
 
       if (!enable || restart || state_run == CLEAR) begin
         cal_done  <= 1'b0;
@@ -354,8 +357,12 @@ module guasm_sequencer (
       end else begin
         if (state == SOLVE && state_run == SWAP)
           cal_done <= 1'b1;
-        if (state == READ && window_done && !discard)
-          cal_error <= window_count == 16'd0;
+        // A zero count flags a dead ring even in a discarded window, or a
+        // ring dead from the header change would never be reported.
+        if (state == READ && window_done && window_count == 16'd0)
+          cal_error <= 1'b1;
+        else if (state == READ && window_done && !discard)
+          cal_error <= 1'b0;
       end
     end
   end

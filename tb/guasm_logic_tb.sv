@@ -51,11 +51,12 @@ module guasm_logic_tb;
   // A reading reaches zero only after a calibration whose C1 exceeds nine
   // segment steps, and the model's ring is far steeper than that. The clamp
   // check therefore forces this stand-in onto ring_clk: 400, 417 and 435 MHz
-  // at the three levels and 20 MHz through PA.
+  // at the three levels and 200 MHz through PA, slow enough to clamp and fast
+  // enough to move the sample every cycle.
   always begin
     wait (stand_in && ring_en);
     if (sel_vdd1)
-      #25_000 stand_in_clk = ~stand_in_clk;
+      #2500 stand_in_clk = ~stand_in_clk;
     else if (cal_req == 2'd1)
       #1250 stand_in_clk = ~stand_in_clk;
     else if (cal_req == 2'd3)
@@ -475,6 +476,7 @@ module guasm_logic_tb;
   int      low_code;
   int      high_code;
   int      after_death;
+  int      error_at;
   int      highest;
   int      zeros;
   int      low_readings;
@@ -726,6 +728,24 @@ module guasm_logic_tb;
           $sformatf("cal_error %b, cal_done %b, %0d readings", cal_error, cal_done, readings - from_readings));
     release ring_clk;
 
+    // Ring dead from cal_done: every read window counts zero, including the
+    // first one after the header change, which is discarded.
+    restart(1.80);
+    wait_calibration();
+    force ring_clk = 1'b0;
+    from_readings = readings;
+    error_at      = -1;
+    for (int cycle = 0; cycle < 2 * read_window; cycle++) begin
+      @(posedge clk);
+      #1;
+      if (cal_error && error_at < 0)
+        error_at = cycle;
+    end
+    check(cal_done && error_at >= 0 && readings == from_readings, "dead_ring_at_cal_done",
+          $sformatf("cal_error first at cycle %0d of %0d after cal_done, %0d readings",
+                    error_at, 2 * read_window, readings - from_readings));
+    release ring_clk;
+
     // Ring dies in measurement at 1.70 V, then restarts
     restart(1.70);
     wait_calibration();
@@ -744,7 +764,7 @@ module guasm_logic_tb;
     end
     $display("note  dead ring in measurement: %0d readings after it stopped, highest %.3f mV",
              after_death, highest / 8.0);
-    check(cal_error && after_death <= 1 && highest <= 1708 * 8, "ring_dies_in_measurement",
+    check(cal_error && after_death == 0, "ring_dies_in_measurement",
           $sformatf("cal_error %b, %0d readings after the ring stopped, highest %.3f mV",
                     cal_error, after_death, highest / 8.0));
     release ring_clk;

@@ -164,6 +164,7 @@ module guasm_reset_tb;
     `DEPOSIT(dut.count_window.gray_meta, 4)
     `DEPOSIT(dut.count_window.gray_sync, 5)
     `DEPOSIT(dut.count_window.sample, 6)
+    `DEPOSIT(dut.count_window.sample_last, 83)
     `DEPOSIT(dut.count_window.base, 7)
     `DEPOSIT(dut.count_window.remaining, 8)
     `DEPOSIT(dut.count_window.running, 9)

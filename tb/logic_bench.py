@@ -31,6 +31,7 @@ CHECKS = (
     "stuck_source",
     "dead_ring_from_reset",
     "ring_dies_in_calibration",
+    "dead_ring_at_cal_done",
     "ring_dies_in_measurement",
     "readings_resume_after_ring_restart",
     "clamp_at_zero",

@@ -51,6 +51,8 @@ def parse_report(text):
                 raise ResetTestError(f"pass {name} reported twice")
             if edges == 0:
                 raise ResetTestError(f"pass {name} saw no clock edge")
+            if readings == 0:
+                raise ResetTestError(f"pass {name} gave no reading, so the logic never reached measurement")
             passes[name] = (edges, readings, unknown)
         elif line.startswith("unknown_outputs"):
             match = COUNT_LINE.fullmatch(line)

@@ -44,7 +44,7 @@ def test_clean_run():
     assert failed == 0
     assert tuple(checks) == logic_bench.CHECKS
     assert all(passed and detail == "" for passed, detail in checks.values())
-    assert "note  calibration took 26.215 us from reset release, counts 2396 3131 3839" in notes
+    assert "note  calibration took 26.325 us from reset release, counts 2396 3131 3839" in notes
 
 
 def test_failed_checks_counted_and_named():

@@ -40,6 +40,7 @@ def test_known_answer():
     ("missing.txt", "expected one unknown_outputs line"),
     ("early.txt", "ended before its last pass"),
     ("sum.txt", "differs from the sum"),
+    ("no_reading.txt", "pass unknown_enabled gave no reading"),
 ])
 def test_bad_report_raises(name, reason):
     with pytest.raises(reset_test.ResetTestError, match=reason):
