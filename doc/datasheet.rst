@@ -93,6 +93,15 @@ smaller than C_k/25. read_window may be changed during measurement, and the
 slopes are then divided again from the stored counts before the next
 reading.
 
+A ring that stops during measurement is reported, not read. A running ring
+moves the synchronised sample by two counts or more every system clock
+cycle, so the window in which the ring stops closes on a sample that stands
+still, and it gives no reading. The window after it is discarded, and its
+zero count sets cal_error, in discarded windows too. A ring dead from the
+header change therefore sets cal_error within the settle time and one read
+window after cal_done. cal_error clears, and readings resume, at the first
+kept window that counts again.
+
 3.2 Calibration source
 ----------------------
 
