@@ -20,13 +20,14 @@ deps:
 cosim:
 	$(MAKE) -C rtl cosim
 
-# Drawn core
+# Drawn core and shaper
 gds: deps
 	$(PYTHON) layout/guasm_core.py build/gds/guasm_core.gds
+	$(PYTHON) layout/guasm_shaper.py build/gds/guasm_shaper.gds
 
-# Layout picture for the documents
+# Layout pictures for the documents
 plot: gds
-	$(PYEXE) layout/plot_layout.py build/gds/guasm_core.gds doc/guasm_core_layout.png
+	$(PYEXE) layout/plot_layout.py guasm_core guasm_shaper
 
 # Model fitted at every corner, then the reading from 1.62 to 1.98 V in
 # 10 mV steps and a droop trace, outside CI

@@ -750,12 +750,17 @@ def core():
     return cell
 
 
-def main():
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/guasm_core.gds")
+def write(cell, default):
+    """Top cell to the GDS named on the command line, or to default."""
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else default)
     out.parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(core())
+    library.add(cell)
     library.write_gds(out)
+
+
+def main():
+    write(core(), "build/gds/guasm_core.gds")
 
 
 if __name__ == "__main__":

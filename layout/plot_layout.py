@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# plot_layout.py  PNG of the drawn core
+# plot_layout.py  PNG of each drawn layout
 # ------------------------------------------------------------------------------
 
 import os
@@ -11,11 +11,13 @@ import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+PIXELS_PER_UM = 80
+LONGEST = 1100                # pixels on the longer side at most
 
 
-def main():
-    gds = Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/gds/guasm_core.gds")
-    png = Path(sys.argv[2] if len(sys.argv) > 2 else ROOT / "doc/guasm_core_layout.png")
+def plot(cell):
+    gds = ROOT / "build/gds" / f"{cell}.gds"
+    png = ROOT / "doc" / f"{cell}_layout.png"
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     if PROPERTIES.exists():
@@ -25,8 +27,17 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(png), 1100, 900)
+
+    # pixels from the drawn size, margin included
+    box = view.active_cellview().layout().top_cell().dbbox()
+    scale = min(PIXELS_PER_UM, LONGEST / (1.1 * max(box.width(), box.height())))
+    width, height = round(1.1 * box.width() * scale), round(1.1 * box.height() * scale)
+    view.save_image(str(png), width, height)
+
+
+def main():
+    for cell in sys.argv[1:] or ["guasm_core"]:
+        plot(cell)
 
 
 if __name__ == "__main__":
