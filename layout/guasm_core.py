@@ -325,20 +325,26 @@ PAIR     = STAGE_W - 0.29     # second stage of a pair, sharing a source
 SLOTS    = [P_NAND + 3.0 + offset for offset in (0.0, PAIR, PITCH + PAIR, PITCH + 2 * PAIR)]
 MIRRORED = [False, True, False, True]
 LATCH    = SLOTS[-1] + STAGE_W + 0.88
-TRACK_LEN = 3.70              # every ring node, set by n5
+# Node wiring is trimmed to n1's, which carries the NAND's drain and its first
+# metal, so n1's track spans its pins alone. The other tracks grow past their
+# pins (negative to the left), and n2 and n5, boxed in on their lines, also get
+# a met2 stub under the MIM riser (negative downwards). Set on the extracted
+# core to hold every node within 5% of the others.
+GROW     = {"n1": 0.00, "n2": 0.00, "n3": 3.50, "n4": 0.90, "n5": 0.20}
+STUB     = {"n2": 1.70, "n5": -0.80}
 RING_UP  = (PAD_N - 0.42, PAD_N + 0.42)    # node tracks beside the pads
 CAPM_LOW = RING_UP[1] + 0.25 + 1.35        # capm spacing to the node stacks
 
 
 def strip_columns(cell, x, kind, reach):
-    """Contacts of one column over both PMOS strips, joined across the gap."""
+    """Contacts of one column over every PMOS strip, joined across the gaps."""
     for bottom in P_STRIPS:
         column(cell, x, bottom, bottom + RING_P[0], kind, reach if bottom == P_RING else None)
     rect(cell, LI, x - 0.085, P_RING + 0.1, x + 0.085, P_TOP - 0.1)
 
 
 def ring_tap(cell, drain, stub=None):
-    """Tap buffer: one finger over both PMOS strips and the NMOS."""
+    """Tap buffer: one finger over the PMOS strips and the NMOS."""
     right = drain + 0.145
     left = right - 2 * SD_END - TAP_P[1]
     gate = right - SD_END - TAP_P[1] / 2
@@ -390,25 +396,30 @@ def ring_row(cell):
     pins = {}
 
     # tap buffer driving the shifter
-    ring_tap(cell, T0 + 0.605, TRACKS_N[0])
-    pins["tap6"] = (T0 + 0.075, T0 + 0.605)
+    drain = T0 + 2 * SD_END + TAP_P[1] - 0.145
+    gate = ring_tap(cell, drain, TRACKS_N[0])
+    pins["tap6"] = (gate - PAD_SHIFT, drain)
 
-    # NAND, enable then n5
-    x = P_NAND
+    # NAND, enable then n5; n1 leaves the NMOS stack on the right and joins
+    # the PMOS drain between the fingers
     w, l = NAND
-    mos(cell, x, N_TOP - w, w, l, [("li", MID_N), ("li", None), ("m1", (N_TOP - w, RING_UP[1] + 0.16))],
-        fingers=2, poly=(N_TOP - w, P_RING - 0.15))
-    mos(cell, x, P_RING, w, l, [("li", MID_P), ("m1", (PAD_N, P_RING + w)), ("li", MID_P)],
+    gates, centres, right = mos(cell, P_NAND, N_TOP - w, w, l,
+                                [("li", MID_N), ("li", None), ("m1", (N_TOP - w, RING_UP[1] + 0.16))],
+                                fingers=2, poly=(N_TOP - w, P_RING - 0.15))
+    mos(cell, P_NAND, P_RING, w, l, [("li", MID_P), ("m1", (PAD_N, P_RING + w)), ("li", MID_P)],
         fingers=2, poly=(N_TOP + 0.15, P_RING + w))
-    wire(cell, MET1, [(x + 1.565, PAD_N), (x + 0.855, PAD_N)], 0.26)
-    pad(cell, x + 0.2, PAD_N, TRACKS_N[1])
-    link(cell, x + 0.2, x + 0.5, PAD_N, 0.33)
-    ring_tap(cell, x + 2.585, heights["n5"])
-    link(cell, x + 1.21, x + 2.355, PAD_N)
-    pins["n1"] = x + 1.565
-    pins["en"] = x + 0.2
-    pins["n5_in"] = x + 2.055
-    pins["inb"] = x + 2.585
+    wire(cell, MET1, [(centres[2], PAD_N), (centres[1], PAD_N)], 0.26)
+    pad(cell, gates[0] - PAD_SHIFT, PAD_N, TRACKS_N[1])
+    link(cell, gates[0] - PAD_SHIFT, gates[0], PAD_N, 0.33)
+
+    # tap buffer of n5 beside it, its gate joined to the NAND's second finger
+    drain = right + 0.27 + 2 * SD_END + TAP_P[1] - 0.145
+    gate = ring_tap(cell, drain, heights["n5"])
+    link(cell, gates[1], gate, PAD_N)
+    pins["n1"] = centres[2]
+    pins["en"] = gates[0] - PAD_SHIFT
+    pins["n5_in"] = gate - PAD_SHIFT
+    pins["inb"] = drain
 
     # stages, each with the tap of its input node
     stages = [("s2", "n1", "n2"), ("s5", "n4", "n5"), ("s3", "n2", "n3"), ("s4", "n3", "n4")]
@@ -455,15 +466,13 @@ def tub(cell):
     rail(cell, hole[0] + 0.17, hole[2] - 0.17, *RAIL_N, tap="p")
     rail(cell, T0 - 0.30, right + 0.30, *RAIL_P, tap="n")
 
-    # ring nodes, equal tracks beside the pads
-    starts = {"n1": None, "n2": 0.0, "n3": 0.0, "n4": None, "n5": 0.0}
+    # ring nodes, tracks beside the pads, grown at their free ends
     heights = node_heights()
     spans = {}
-    for node, start in starts.items():
+    for node, grow in GROW.items():
         out, into = pins[node], pins[node + "_in"]
         low, high = min(out, into), max(out, into)
-        low = high - TRACK_LEN if start is None else low + start
-        spans[node] = (low, low + TRACK_LEN)
+        spans[node] = (low + min(grow, 0.0), high + max(grow, 0.0))
         track(cell, heights[node], [out, into], spans[node])
     for a in spans:
         for b in spans:
@@ -475,7 +484,7 @@ def tub(cell):
     # MIM too wide for that is reached by a met4 jog, outer nodes lowest.
     mim_y = CAPM_LOW + MIM_SIDE / 2
     contact = CAPM_LOW + 0.24
-    nodes = sorted(spans, key=lambda node: spans[node][0])
+    nodes = sorted(spans, key=lambda node: min(pins[node], pins[node + "_in"]))
     low = max(spans[node][0] + 0.25 - MIM_PITCH * k for k, node in enumerate(nodes))
     high = min(spans[node][1] - 0.25 - MIM_PITCH * k for k, node in enumerate(nodes))
     placed = [(low + high) / 2 + MIM_PITCH * k for k in range(len(nodes))]
@@ -485,6 +494,8 @@ def tub(cell):
         x = min(max(mim_x, spans[node][0] + 0.25), spans[node][1] - 0.25)
         bend = [RING_UP[1] + 0.70, RING_UP[1] + 1.30, contact][min(2, int(centre - abs(k - centre)))]
         stack(cell, x, y)
+        if node in STUB:
+            rect(cell, MET2, x - 0.13, y, x + 0.13, y + STUB[node])
         wire(cell, MET4, [(x, y), (x, bend), (mim_x, bend), (mim_x, contact)], 0.50 if x == mim_x else 0.30)
         mim(cell, mim_x, mim_y, MIM_SIDE, contact)
     plate = (placed[0] - MIM_SIDE / 2 - 0.14, CAPM_LOW - 0.14,
@@ -724,7 +735,8 @@ def core():
     rect(cell, MET3, VSS1_UP - 0.15, middle, VSS1_UP + 0.15, top_rail)
     rect(cell, MET3, plate[2], plate[1], VSS1_UP, plate[3])
 
-    # vss and vdd in met4
+    # vss and vdd in met4, vss up to the highest p-tap row
+    rows = [dnw[3] + DNW_OUT + 0.23 + RAIL / 2, Y_HEADER - 1.40 + RAIL / 2, Y_HEADER + ROW_TOP + 0.63 + RAIL / 2]
     via1(cell, 0.0, top_rail)
     stack(cell, 0.0, top_rail)
     rect(cell, MET4, vss_x[0] - 0.2, top_rail - 0.2, vss_x[1] + 0.2, top_rail + 0.2)
@@ -733,9 +745,17 @@ def core():
     stack(cell, 0.0, vdd_rail)
     rect(cell, MET4, vdd_x[0] - 0.2, vdd_rail - 0.2, vdd_x[1] + 0.2, vdd_rail + 0.2)
     for x in vss_x:
-        riser(cell, x, MID_N, top_rail)
+        riser(cell, x, MID_N, rows[-1])
     for x in vdd_x:
         riser(cell, x, MID_P, vdd_rail)
+
+    # p-tap rows at vss along the tub, under the header arrays and over the
+    # header rows, each stacked up to both vss risers
+    for y in rows:
+        rail(cell, vss_x[0] - 0.30, vss_x[1] + 0.30, y - RAIL / 2, y + RAIL / 2, tap="p")
+        for x in vss_x:
+            via1(cell, x, y)
+            stack(cell, x, y)
 
     # ports
     label(cell, MET1, "vdd1", -5.0, vdd_rail)
