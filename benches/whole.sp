@@ -32,8 +32,8 @@ lsource vcal_mid vcal 1n
 * Clock, reset and enable
 * ------------------------------------------------------------------------------
 vclk    clk_a    0 pulse 0 {vdd_clean} 5n 50p 50p 4.95n 10n
-vreset  reset_a  0 pwl 0 0 150n 0 150.1n {vdd_clean}
-venable enable_a 0 pwl 0 0 250n 0 250.1n {vdd_clean}
+vreset  reset_a  0 pwl 0 0 50n 0 50.1n {vdd_clean}
+venable enable_a 0 pwl 0 0 100n 0 100.1n {vdd_clean}
 aclk    [clk_a reset_a enable_a] [clk rst_n enable] to_digital
 aone    one  high
 azero   zero low
@@ -89,8 +89,10 @@ breading reading_level 0 v = (v(ra0)*1 + v(ra1)*2 + v(ra2)*4 + v(ra3)*8 + v(ra4)
 .model logic      d_cosim simulation="$ROOT/build/cosim/guasm_cosim.so"
 
 .control
+* The run stops 0.16 us after the first reading, because every extra
+* microsecond costs about three minutes a corner.
 save v(valid) v(cal_error) v(reading_level) v(count_level) v(vcal) v(vss1) v(req0) v(req1)
-tran 10p 6u
+tran 10p 4.6u
 
 * First reading after calibration
 meas tran t_first  when v(valid)=0.5 rise=1
@@ -102,9 +104,9 @@ let first_reading_us = t_first * 1e6
 print read_error_mv reading_mv read_count first_reading_us
 
 * Calibration source parked outside calibration
-meas tran error_flag max v(cal_error) from=1u to=6u
-meas tran park_v find v(vcal) at=5.98u
-meas tran park_vss1 find v(vss1) at=5.98u
+meas tran error_flag max v(cal_error) from=1u to=4.6u
+meas tran park_v find v(vcal) at=4.58u
+meas tran park_vss1 find v(vss1) at=4.58u
 let park_level_v = park_v - park_vss1
 print error_flag park_level_v
 .endc

@@ -14,9 +14,11 @@ every fast one. The crossings pull them apart, so that a block that depends
 on one supply against another is seen where the sign-off corners do not
 look.
 
-Every figure below comes from the extracted core (build/gds/guasm_core.gds,
-Magic's capacitance-only extraction) with the shaper and the kit cells as
-schematics, simulated on 2026-12-24. Each case is one ngspice run on one
+Every figure of sections 3 to 5 comes from the extracted core
+(build/gds/guasm_core.gds, Magic's capacitance-only extraction) with the
+shaper and the kit cells as schematics, simulated on 2026-12-24. Section 6
+repeats the cases that involve the shaper once both the shaper and the kit
+cells were drawn and extracted. Each case is one ngspice run on one
 thread. No block stops working and no figure misses its limit at any
 crossing.
 
@@ -188,3 +190,33 @@ as much. The reverse case lowers a reading through PA by 0.10 mV, but in
 operation VCAL is parked at 1.80 V while PA reads. The DC budget of the
 architecture has no term for these shifts. They fit inside the header term
 of 0.7 mV, of which the mismatch row uses under 0.05 mV at ff_hot.
+
+6. Drawn shaper
+===============
+
+The cases that involve the shaper were run again on 2026-12-24 with the core,
+the shaper and the kit cells all simulated from their extracted layouts
+(after the ring node trim and the substrate tap rows of the core). Case 1
+drives the shifter from a ring at 1.62 V while the shaper and the shifter's
+loads sit on 1.89 V at ss, -40 C, and case 2 runs the ring at 1.62 V at ff,
+105 C. Each cell of the table below is one ngspice run of the named bench,
+made by this command for each corner.
+
+.. code-block:: sh
+
+   signoff sim benches/crossings/guasm_crossings.toml duty startup shaper --corner CORNER --out build/signoff/crossings_shaper
+
+===== =================== ======== ======== =========== ======== ======== ========
+Case  Corner              Ring     Edge     ring_clk    Duty     Start-up Shaper
+                          (MHz)    ratio    swing (V)   (%)      (ns)     duty (%)
+===== =================== ======== ======== =========== ======== ======== ========
+1     ss_cold_clean_high  236.31   1.000000 -0.07, 1.99 47.1     3.47     49.2
+2     ff_hot_ring_low     365.39   1.000000 -0.02, 1.96 47.8     2.29     48.8
+Limit                     220-650  1                    35 to 65 20       40 to 60
+===== =================== ======== ======== =========== ======== ======== ========
+
+The duty column is the monitor's own ring_clk (duty bench), and the shaper
+duty column is the shaper alone at 650 MHz from a kit inverter (shaper
+bench). Both cases pass every edge, and the ring_clk duty stays within 0.1
+point of the schematic runs of section 3.
+

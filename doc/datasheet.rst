@@ -429,10 +429,27 @@ The core is drawn by layout/guasm_core.py and checked in the kit's KLayout
 deck, Magic and netgen. PA and PB sit in the middle, mirrored about the
 core's axis with a dummy finger at each end, below their up-shifters and gate
 drivers. The ring row lies at the bottom in its deep n-well tub, with the
-five MIM loads over it. The core measures 1017 um2 (guasm_core.area_um2 of ``signoff run
-signoff/guasm_core.toml``), with 151 fF of extracted wiring.
+five MIM loads over it. The core measures 1056 um2 (guasm_core.area_um2 of ``signoff run
+signoff/guasm_core.toml``), with 156 fF of extracted wiring.
+
+The five ring nodes carry 3.03 to 3.12 fF of extracted wiring each, within
+3.1% of one another, so every stage sees the same load as architecture
+section 5 requires. The substrate is tied by vss p-tap rows along the top of
+the tub, under both header arrays and over the header rows, so no NMOS in the
+substrate lies more than 2.6 um from a tap.
 
 .. image:: guasm_core_layout.png
+
+The shaper is drawn by layout/guasm_shaper.py in one row of the clean
+domain, between a vss p-tap rail and a vdd n-tap rail, with its NMOS in the
+substrate and its PMOS in one n-well at vdd. It measures 34.8 um2
+(guasm_shaper.area_um2) with 6.6 fF of extracted wiring, and passes DRC in
+the kit's KLayout deck and Magic's full rules and LVS in netgen (``signoff
+run signoff/guasm_shaper.toml``). No layout joins the shaper to the core, so
+the monitor's benches keep one estimated load of 1.5 fF on the wire between
+them (guasm_afe).
+
+.. image:: guasm_shaper_layout.png
 
 8. Logic
 ========
