@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# decks.py: stepped ngspice transients of the extracted core
+# decks.py: stepped and steady runs of the extracted core
 # ------------------------------------------------------------------------------
 
 import dataclasses
@@ -7,9 +7,21 @@ import os
 import re
 
 SETTLE  = 1.2e-9      # after each step of the rail
-PERIODS = 3           # ring periods timed at each point
+START   = 5e-9        # enable to a header's first window
+PERIODS = 2           # ring periods timed at each point
 EDGE    = 0.5e-9      # rail step edge
 GAP     = 4e-9        # both headers off at a swap
+
+# Transient tolerance. A looser one (reltol 2e-4, 20 ps) put PB's stepped
+# frequency up to 0.037% short of a steady run, above model_shape's bound.
+RELTOL   = 1e-4
+MAX_STEP = 5e-12
+
+# Steady runs, timed as the core bench times its 16 periods
+STEADY_ENABLE = 2e-9
+STEADY_RISES  = (5, 21)
+STEADY_START  = 6e-9   # enable to the first edge, with margin
+STEADY_MARGIN = 0.97   # on the stepped transient's frequency at the same point
 
 # Ring frequency at 1.58 V and its rise per volt above that, for each process
 # at -40, 27 and 105 C, from the model's fits to the extracted core (sweep
@@ -46,8 +58,8 @@ def lowest_hz(process, temp, level):
     return MARGIN * start * 1e6 * (1 + RISE_MARGIN * rise * (level - 1.58))
 
 
-def hold_time(process, temp, level):
-    return SETTLE + (PERIODS + 1.2) / lowest_hz(process, temp, level)
+def hold_time(process, temp, level, settle=SETTLE):
+    return settle + (PERIODS + 1.05) / lowest_hz(process, temp, level)
 
 
 def header_at(header, temp):
@@ -61,6 +73,37 @@ def _pwl(points):
     return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
 
 
+def _circuit(title, header_path, netlist_path, vdd_clean, sources):
+    """Core, shaper and loads, with each source's value or waveform from sources."""
+    return [
+        title,
+        f'.include "{header_path}"',
+        f'.include "{netlist_path}"',
+        f'.include "{os.path.expandvars(KIT_CELLS)}"',
+        "",
+        "vvss   vss  0    0",
+        f"vclean vdd  0    {vdd_clean}",
+        f"vvss1  vss1 0    {sources['vss1']}",
+        f"vsense vdd1 vss1 {sources['sense']}",
+        f"vlevel level vss1 {sources['level']}",
+        "rsource level cal_mid 5",
+        "lsource cal_mid vcal 1n",
+        "",
+        f"vsela  sela_src 0 {sources['pa']}",
+        f"vselb  selb_src 0 {sources['pb']}",
+        f"ven    en_src   0 {sources['enable']}",
+        "xbsela sela_src vss vss vdd vdd sel_vdd1 sky130_fd_sc_hd__buf_2",
+        "xbselb selb_src vss vss vdd vdd sel_cal  sky130_fd_sc_hd__buf_2",
+        "xben   en_src   vss vss vdd vdd ring_en  sky130_fd_sc_hd__buf_2",
+        "",
+        "xcore   vdd1 vcal vss1 vdd vss sel_vdd1 sel_cal ring_en lvl_out guasm_core",
+        "xshaper lvl_out ring_clk vdd vss guasm_shaper",
+        "xload   ring_clk vss vss vdd vdd clk_out sky130_fd_sc_hd__clkbuf_1",
+        "",
+        f".options reltol={RELTOL:g}",
+    ]
+
+
 def deck(header_path, netlist_path, steps, process, temp, vdd_idle, vss1, vdd_clean, title="GUASM model fit points"):
     """One transient: every PA step, a swap, then every PB step, each timed on the ring tap."""
     time = 5e-9
@@ -70,52 +113,38 @@ def deck(header_path, netlist_path, steps, process, temp, vdd_idle, vss1, vdd_cl
     windows, starts, mode_now = [], [], None
 
     for step in steps:
+        rail = sense if step.mode == "pa" else level
+        rail += [(time, rail[-1][1]), (time + EDGE, step.level)]
+        ground += [(time, ground[-1][1]), (time + EDGE, step.vss1)]
+        opens = time + SETTLE
+
+        # Each header starts on its first step's rail and VSS1, so its start
+        # time is taken at a known level and its first window opens on a
+        # running ring.
         if step.mode != mode_now:
             if mode_now is not None:
                 for wave in (select[mode_now], enable):
                     wave += [(time, wave[-1][1]), (time + 0.1e-9, 0)]
-                time += GAP
+            time += GAP if mode_now else 2 * EDGE
             select[step.mode] += [(time, 0), (time + 0.1e-9, vdd_clean)]
             enable += [(time + 1e-9, 0), (time + 1.1e-9, vdd_clean)]
             starts.append((step.mode, time + 1.05e-9))
             time += 1e-9
+            opens = time + START
             mode_now = step.mode
-        rail = sense if step.mode == "pa" else level
-        rail += [(time, rail[-1][1]), (time + EDGE, step.level)]
-        ground += [(time, ground[-1][1]), (time + EDGE, step.vss1)]
-        length = hold_time(process, temp, step.level)
-        windows.append((step, time + SETTLE, time + length))
+
+        length = hold_time(process, temp, step.level, opens - time)
+        windows.append((step, opens, time + length))
         time += length
 
-    lines = [
-        title,
-        f'.include "{header_path}"',
-        f'.include "{netlist_path}"',
-        f'.include "{os.path.expandvars(KIT_CELLS)}"',
-        "",
-        "vvss   vss  0    0",
-        f"vclean vdd  0    {vdd_clean}",
-        f"vvss1  vss1 0    pwl {_pwl(ground)}",
-        f"vsense vdd1 vss1 pwl {_pwl(sense)}",
-        f"vlevel level vss1 pwl {_pwl(level)}",
-        "rsource level cal_mid 5",
-        "lsource cal_mid vcal 1n",
-        "",
-        f"vsela  sela_src 0 pwl {_pwl(select['pa'])}",
-        f"vselb  selb_src 0 pwl {_pwl(select['pb'])}",
-        f"ven    en_src   0 pwl {_pwl(enable)}",
-        "xbsela sela_src vss vss vdd vdd sel_vdd1 sky130_fd_sc_hd__buf_2",
-        "xbselb selb_src vss vss vdd vdd sel_cal  sky130_fd_sc_hd__buf_2",
-        "xben   en_src   vss vss vdd vdd ring_en  sky130_fd_sc_hd__buf_2",
-        "",
-        "xcore   vdd1 vcal vss1 vdd vss sel_vdd1 sel_cal ring_en lvl_out guasm_core",
-        "xshaper lvl_out ring_clk vdd vss guasm_shaper",
-        "xload   ring_clk vss vss vdd vdd clk_out sky130_fd_sc_hd__clkbuf_1",
-        "",
-        ".options reltol=2e-4",
+    sources = {"vss1": f"pwl {_pwl(ground)}", "sense": f"pwl {_pwl(sense)}", "level": f"pwl {_pwl(level)}",
+               "pa": f"pwl {_pwl(select['pa'])}", "pb": f"pwl {_pwl(select['pb'])}", "enable": f"pwl {_pwl(enable)}"}
+    lines = _circuit(title, header_path, netlist_path, vdd_clean, sources)
+    lines += [
         ".control",
+        "set num_threads=1",
         "save v(xcore.xring_n5) v(xcore.vr) v(vss1) v(vdd1) v(vcal) v(ring_clk) i(vsense) i(vlevel)",
-        f"tran 20p {time:.9g}",
+        f"tran {MAX_STEP:g} {time:.9g}",
         "let ring = v(xcore.xring_n5) - v(vss1)",
         "let rail = v(xcore.vr) - v(vss1)",
         "let pin_pa = v(vdd1) - v(vss1)",
@@ -128,13 +157,11 @@ def deck(header_path, netlist_path, steps, process, temp, vdd_idle, vss1, vdd_cl
     opening = {}
     for number, (step, _, _) in enumerate(windows):
         opening.setdefault(step.mode, number)
-    starts = dict(enumerate(starts))
+    entries = {mode: number for number, (mode, _) in reversed(list(enumerate(starts)))}
     for number, (step, opens, closes) in enumerate(windows):
         supply = "i(vsense)" if step.mode == "pa" else "i(vlevel)"
         middle = f"{step.level / 2:.6g}"
-        start = "nan"
-        if opening[step.mode] == number:
-            start = f"$&start_{[key for key, (mode, _) in starts.items() if mode == step.mode][0]}"
+        start = f"$&start_{entries[step.mode]}" if opening[step.mode] == number else "nan"
         lines += [
             f"meas tran t1_{number} when ring={middle} rise=1 td={opens:.9g}",
             f"meas tran t2_{number} when ring={middle} rise={PERIODS + 1} td={opens:.9g}",
@@ -149,3 +176,33 @@ def deck(header_path, netlist_path, steps, process, temp, vdd_idle, vss1, vdd_cl
         ]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", windows
+
+
+def steady_stop(hertz):
+    return STEADY_ENABLE + STEADY_START + (STEADY_RISES[1] + 0.5) / (STEADY_MARGIN * hertz)
+
+
+def steady_deck(header_path, netlist_path, runs, temp, vdd_idle, vss1, vdd_clean, title="GUASM model steady runs"):
+    """One transient a (mode, level, expected frequency) run, each from its own operating point, timed at the level shifter."""
+    sources = {"vss1": f"{vss1:g}", "sense": f"dc {vdd_idle:g}", "level": "dc 1.8", "pa": "dc 0", "pb": "dc 0",
+               "enable": f"pwl 0 0 {STEADY_ENABLE:g} 0 {STEADY_ENABLE + 0.1e-9:g} {vdd_clean:g}"}
+    lines = _circuit(title, header_path, netlist_path, vdd_clean, sources)
+    lines += [".control", "set num_threads=1", "save v(lvl_out)"]
+    half = f"{vdd_clean / 2:.6g}"
+    first, last = STEADY_RISES
+    for number, (mode, level, hertz) in enumerate(runs):
+        rail, other = ("vsense", "vlevel") if mode == "pa" else ("vlevel", "vsense")
+        lines += [
+            f"alter {rail} dc = {level:.6g}",
+            f"alter {other} dc = {vdd_idle if mode == 'pb' else 1.80:.6g}",
+            f"alter vsela dc = {vdd_clean if mode == 'pa' else 0:g}",
+            f"alter vselb dc = {vdd_clean if mode == 'pb' else 0:g}",
+            f"tran {MAX_STEP:g} {steady_stop(hertz):.9g}",
+            f"meas tran s1_{number} when v(lvl_out)={half} rise={first}",
+            f"meas tran s2_{number} when v(lvl_out)={half} rise={last}",
+            f"let g_{number} = {last - first} / (s2_{number} - s1_{number})",
+            f"echo steady {number} {mode} {level:.6g} {temp:g} {vss1:.6g} $&g_{number}",
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"

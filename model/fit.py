@@ -10,6 +10,7 @@ import numpy as np
 
 MODES = ("pa", "pb")
 CENTRE = 1.80
+TEMPERATURE_TERMS = ("k10", "k11", "k12", "k13", "k20", "k21", "k22", "k23")
 
 POINT_LINE = re.compile(r"(?m)^point +(.+?)\s*$")
 FIELDS = ("index", "mode", "level", "temp", "vss1", "freq", "rail", "pin", "current", "start")
@@ -52,14 +53,19 @@ class Model:
     i2: float
     r_source: float
     t_fit: float
-    k0: float = 0.0
-    k1: float = 0.0
-    k2: float = 0.0
-    k3: float = 0.0
+    k10: float = 0.0
+    k11: float = 0.0
+    k12: float = 0.0
+    k13: float = 0.0
+    k20: float = 0.0
+    k21: float = 0.0
+    k22: float = 0.0
+    k23: float = 0.0
     vss1_fit: float = 0.0
     s_a: float = 0.0
     s_b: float = 0.0
-    t_start: float = 2.5e-9
+    t_start_a: float = 2.5e-9
+    t_start_b: float = 2.5e-9
 
     # Twin of the equations in guasm_ring_model.sv
     def current(self, volts):
@@ -83,8 +89,10 @@ class Model:
         side = mode[-1]
         f0, a1, a2, a3, a4 = (getattr(self, f"{name}_{side}") for name in ("f0", "a1", "a2", "a3", "a4"))
         slope = getattr(self, f"s_{side}")
+        first = self.k10 + self.k11 * y + self.k12 * y**2 + self.k13 * y**3
+        second = self.k20 + self.k21 * y + self.k22 * y**2 + self.k23 * y**3
         return (f0 * (1 + a1 * y + a2 * y**2 + a3 * y**3 + a4 * y**4)
-                * (1 + tau * (self.k0 + self.k1 * y) + tau**2 * (self.k2 + self.k3 * y))
+                * (1 + tau * first + tau**2 * second)
                 * (1 + slope * (np.asarray(vss1, float) - self.vss1_fit)))
 
     def header_offset_mv(self, volts=CENTRE):
@@ -139,7 +147,9 @@ def _solve(matrix, values, what):
 
 
 def fit(points, r_source, t_fit, vss1_fit, temperature_points=(), vss1_points=()):
-    """Current, header and ring terms from points at t_fit and vss1_fit, then temperature and VSS1 terms."""
+    """Current, header and ring terms from points at t_fit and vss1_fit, then temperature and VSS1 terms.
+
+    The temperature terms need both headers' points at two temperatures other than t_fit."""
     base = [point for point in points if abs(point.temp - t_fit) < 1e-6 and abs(point.vss1 - vss1_fit) < 1e-9]
     if len(base) != len(points):
         raise FitError("every fit point must be at the fit temperature and VSS1")
@@ -177,19 +187,27 @@ def fit(points, r_source, t_fit, vss1_fit, temperature_points=(), vss1_points=()
         for power in range(1, 5):
             setattr(model, f"a{power}_{side}", float(terms[power] / terms[0]))
 
-    starts = [point.start for point in base if math.isfinite(point.start)]
-    if starts:
-        model.t_start = float(np.mean(starts))
+    # Start time of each header, from its own start
+    for mode in MODES:
+        starts = [point.start for point in base if point.mode == mode and math.isfinite(point.start)]
+        if starts:
+            setattr(model, f"t_start_{mode[-1]}", float(np.mean(starts)))
 
-    # Temperature terms, as a ratio to the fit temperature
+    # Temperature terms, shared by both headers, as a ratio to the fit
+    # temperature. A term linear in y left 0.6% at 1.80 V (tt, -40 C), so
+    # each power of tau takes a cubic in y.
     if temperature_points:
+        if {point.mode for point in temperature_points} != set(MODES):
+            raise FitError("the temperature terms need points through both headers")
         rows, ratios = [], []
         for point in temperature_points:
             tau = point.temp - t_fit
             y = float(model.ring_volts(point.mode, point.level)) - CENTRE
-            rows.append([tau, tau * y, tau * tau, tau * tau * y])
+            rows.append([tau * y**power for power in range(4)] + [tau * tau * y**power for power in range(4)])
             ratios.append(point.freq / float(model.frequency(point.mode, point.level)) - 1)
-        model.k0, model.k1, model.k2, model.k3 = _solve(rows, ratios, "the temperature terms")
+        terms = _solve(rows, ratios, "the temperature terms")
+        for number, name in enumerate(TEMPERATURE_TERMS):
+            setattr(model, name, float(terms[number]))
 
     # VSS1 terms, one a header
     for mode in MODES:

@@ -9,7 +9,8 @@
 //   Vcal   = vcal_level - R_SOURCE * I(vcal_level)         pin behind the source
 //   Vr     = V - I(V) * RHO_m / (V - VTP)                  header m drop
 //   f      = F0_m * (1 + A1_m*y + A2_m*y^2 + A3_m*y^3 + A4_m*y^4)    y = Vr - 1.80 V
-//            * (1 + tau*(K0 + K1*y) + tau^2*(K2 + K3*y))
+//            * (1 + tau*(K10 + K11*y + K12*y^2 + K13*y^3)
+//                 + tau^2*(K20 + K21*y + K22*y^2 + K23*y^3))
 //            * (1 + S_m*s)
 //
 // V is the sensed rail of the selected header m over VSS1 (vdd1 for PA, the
@@ -22,32 +23,37 @@
 `timescale 1ps/1fs
 
 module guasm_ring_model #(
-  parameter real F0_A     = 3.96069e+08,
-  parameter real A1_A     = 1.28322,
-  parameter real A2_A     = -0.133049,
-  parameter real A3_A     = -0.157858,
-  parameter real A4_A     = 0.0169759,
-  parameter real F0_B     = 3.96067e+08,
-  parameter real A1_B     = 1.28252,
-  parameter real A2_B     = -0.138308,
-  parameter real A3_B     = -0.151684,
-  parameter real A4_B     = 0.0738931,
-  parameter real VTP      = 0.564978,
-  parameter real RHO_A    = 100.318,
-  parameter real RHO_B    = 100.189,
-  parameter real I0       = 0.000108098,
-  parameter real I1       = 1.95546,
-  parameter real I2       = 0.831621,
-  parameter real R_SOURCE = 5.0,
-  parameter real T_FIT    = 27.0,
-  parameter real K0       = -0.000201812,
-  parameter real K1       = -0.00376698,
-  parameter real K2       = 9.74614e-07,
-  parameter real K3       = 8.5313e-06,
-  parameter real VSS1_FIT = 0.0,
-  parameter real S_A      = 0.00014448,
-  parameter real S_B      = -8.62094e-05,
-  parameter real T_START  = 2.85768e-09
+  parameter real F0_A      = 3.96073e+08,
+  parameter real A1_A      = 1.28328,
+  parameter real A2_A      = -0.136602,
+  parameter real A3_A      = -0.158449,
+  parameter real A4_A      = 0.0681464,
+  parameter real F0_B      = 3.96089e+08,
+  parameter real A1_B      = 1.28301,
+  parameter real A2_B      = -0.138621,
+  parameter real A3_B      = -0.148987,
+  parameter real A4_B      = 0.125474,
+  parameter real VTP       = 0.560969,
+  parameter real RHO_A     = 100.596,
+  parameter real RHO_B     = 100.444,
+  parameter real I0        = 0.000108054,
+  parameter real I1        = 1.95567,
+  parameter real I2        = 0.833067,
+  parameter real R_SOURCE  = 5.0,
+  parameter real T_FIT     = 27.0,
+  parameter real K10       = -0.000299407,
+  parameter real K11       = -0.00357347,
+  parameter real K12       = 0.00437327,
+  parameter real K13       = -0.00522464,
+  parameter real K20       = 1.17872e-06,
+  parameter real K21       = 8.19865e-06,
+  parameter real K22       = -8.80942e-06,
+  parameter real K23       = 8.21772e-06,
+  parameter real VSS1_FIT  = 0.0,
+  parameter real S_A       = -3.55011e-05,
+  parameter real S_B       = 0.000121686,
+  parameter real T_START_A = 1.53762e-09,
+  parameter real T_START_B = 4.73857e-09
 ) (
   input  real  vdd1,
   input  real  vcal_level,
@@ -84,7 +90,8 @@ module guasm_ring_model #(
     else
       shape = F0_B * (1.0 + y * (A1_B + y * (A2_B + y * (A3_B + y * A4_B))));
     return shape
-              * (1.0 + tau * (K0 + K1 * y) + tau * tau * (K2 + K3 * y))
+              * (1.0 + tau * (K10 + y * (K11 + y * (K12 + y * K13)))
+                     + tau * tau * (K20 + y * (K21 + y * (K22 + y * K23))))
               * (1.0 + shift);
   endfunction
 
@@ -108,15 +115,16 @@ module guasm_ring_model #(
   // ---------------------------------------------------------------------------
 
   // Each half period is taken from the supply at its start, and the first
-  // rising edge comes T_START after the ring is powered. Both headers on, or
-  // neither, leaves VR unsupplied and the ring stopped.
+  // rising edge comes T_START_A or T_START_B after the ring is powered,
+  // according to the header. Both headers on, or neither, leaves VR
+  // unsupplied and the ring stopped.
   initial ring_clk = 1'b0;
 
   always begin
     if (!powered) begin
       ring_clk = 1'b0;
       @(posedge powered);
-      #(T_START * 1.0e12);
+      #((sel_vdd1 ? T_START_A : T_START_B) * 1.0e12);
       if (powered)
         ring_clk = 1'b1;
     end else if (hertz > 0.0) begin

@@ -67,14 +67,47 @@ def test_source_drop_only_on_pb():
     assert float(KNOWN.pin("pb", 1.80)) == pytest.approx(1.80 - 5.0 * float(KNOWN.current(1.80)))
 
 
-def test_temperature_terms_recovered():
-    warm = fit.Model(**{**KNOWN.__dict__, "k0": -2e-4, "k1": -4e-3, "k2": 1e-6, "k3": 9e-6})
-    hot = [point for point in points_of(warm, (1.65, 1.95), temp=105.0) if point.mode == "pa"]
-    cold = [point for point in points_of(warm, (1.65, 1.95), temp=-40.0) if point.mode == "pa"]
-    model = fit.fit(points_of(KNOWN, (1.58, 1.67, 1.74, 1.84, 1.92, 2.02)), 5.0, 27.0, 0.0, temperature_points=hot + cold)
-    assert model.k0 == pytest.approx(-2e-4, rel=1e-4)
-    assert model.k1 == pytest.approx(-4e-3, rel=1e-4)
-    assert float(model.frequency("pa", 1.70, 105.0)) == pytest.approx(float(warm.frequency("pa", 1.70, 105.0)), rel=1e-7)
+WARM = {"k10": -2e-4, "k11": -4e-3, "k12": 3e-3, "k13": -2e-3, "k20": 1e-6, "k21": 9e-6, "k22": -8e-6, "k23": 5e-6}
+READS = (1.62, 1.65, 1.70, 1.80, 1.90, 1.95, 1.98)
+
+
+def test_temperature_terms_recovered_on_both_headers():
+    warm = fit.Model(**{**KNOWN.__dict__, **WARM})
+    points = points_of(warm, READS, temp=105.0) + points_of(warm, READS, temp=-40.0)
+    model = fit.fit(points_of(KNOWN, (1.58, 1.67, 1.74, 1.84, 1.92, 2.02)), 5.0, 27.0, 0.0, temperature_points=points)
+    for name, value in WARM.items():
+        assert getattr(model, name) == pytest.approx(value, rel=1e-4), name
+    for mode in fit.MODES:
+        assert float(model.frequency(mode, 1.70, 105.0)) == pytest.approx(float(warm.frequency(mode, 1.70, 105.0)), rel=1e-8)
+        assert float(model.frequency(mode, 1.80, 60.0)) == pytest.approx(float(warm.frequency(mode, 1.80, 60.0)), rel=1e-8)
+
+
+def test_temperature_terms_scale_with_tau():
+    # 1% faster at 37 C and 4% at 47 C: 1e-3 per degree plus 5e-5 per degree squared
+    model = fit.Model(**{**KNOWN.__dict__, "k10": 5e-4, "k20": 5e-5})
+    assert float(model.frequency("pa", 1.80, 37.0) / model.frequency("pa", 1.80)) == pytest.approx(1.01, rel=1e-12)
+    assert float(model.frequency("pb", 1.80, 47.0) / model.frequency("pb", 1.80)) == pytest.approx(1.03, rel=1e-12)
+    assert float(model.frequency("pa", 1.80, 17.0) / model.frequency("pa", 1.80)) == pytest.approx(1.0, rel=1e-12)
+
+
+def test_temperature_terms_need_both_headers_and_two_temperatures():
+    warm = fit.Model(**{**KNOWN.__dict__, **WARM})
+    grid = points_of(KNOWN, (1.58, 1.67, 1.74, 1.84, 1.92, 2.02))
+    pa_only = [item for item in points_of(warm, READS, temp=105.0) + points_of(warm, READS, temp=-40.0) if item.mode == "pa"]
+    with pytest.raises(fit.FitError):
+        fit.fit(grid, 5.0, 27.0, 0.0, temperature_points=pa_only)
+    with pytest.raises(fit.FitError):
+        fit.fit(grid, 5.0, 27.0, 0.0, temperature_points=points_of(warm, READS, temp=105.0))
+
+
+def test_start_time_of_each_header():
+    made = points_of(KNOWN, (1.58, 1.67, 1.74, 1.84, 1.92, 2.02))
+    made[0] = fit.Point(**{**made[0].__dict__, "start": 1.5e-9})
+    made[6] = fit.Point(**{**made[6].__dict__, "start": 4.7e-9})
+    assert (made[0].mode, made[6].mode) == ("pa", "pb")
+    model = fit.fit(made, 5.0, 27.0, 0.0)
+    assert model.t_start_a == pytest.approx(1.5e-9)
+    assert model.t_start_b == pytest.approx(4.7e-9)
 
 
 def test_vss1_term_per_header():
@@ -206,13 +239,16 @@ module twin;
   logic sel_vdd1 = 0, sel_cal = 0, ring_en = 0;
   wire ring_clk;
   realtime first;
+  realtime powered;
   guasm_ring_model `GUASM_FIT ring (.*);
   initial begin
-    #1000 sel_vdd1 = 1; ring_en = 1;
+    #1000 sel_vdd1 = 1; ring_en = 1; powered = $realtime;
+    @(posedge ring_clk); $display("start_pa %.6e", ($realtime - powered) * 1e-12);
     repeat (5) @(posedge ring_clk); first = $realtime;
     repeat (100) @(posedge ring_clk);
     $display("pa %.9e", 100.0e12 / ($realtime - first));
-    ring_en = 0; sel_vdd1 = 0; #1000 sel_cal = 1; ring_en = 1;
+    ring_en = 0; sel_vdd1 = 0; #5000 sel_cal = 1; ring_en = 1; powered = $realtime;
+    @(posedge ring_clk); $display("start_pb %.6e", ($realtime - powered) * 1e-12);
     repeat (5) @(posedge ring_clk); first = $realtime;
     repeat (100) @(posedge ring_clk);
     $display("pb %.9e", 100.0e12 / ($realtime - first));
@@ -224,15 +260,17 @@ endmodule
 
 def test_verilog_model_matches_its_twin(tmp_path):
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is missing"
-    model = fit.Model(**{**KNOWN.__dict__, "k0": -2e-4, "k1": -4e-3, "k2": 1e-6, "k3": 9e-6, "s_a": 2e-3, "s_b": -1e-3})
+    model = fit.Model(**{**KNOWN.__dict__, **WARM, "s_a": 2e-3, "s_b": -1e-3, "t_start_a": 1.5e-9, "t_start_b": 4.7e-9})
     (tmp_path / "twin.sv").write_text(TWIN_BENCH)
     image = tmp_path / "twin.vvp"
     subprocess.run(["iverilog", "-g2012", f"-DGUASM_FIT={model.verilog()}", "-o", str(image), str(tmp_path / "twin.sv"),
                     str(ROOT / "model" / "guasm_ring_model.sv")], check=True, capture_output=True)
     done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
-    measured = dict(line.split() for line in done.stdout.splitlines() if line[:3] in ("pa ", "pb "))
+    measured = dict(line.split() for line in done.stdout.splitlines() if line.split()[0] in ("pa", "pb", "start_pa", "start_pb"))
     assert float(measured["pa"]) == pytest.approx(float(model.frequency("pa", 1.70, 90.0, 0.1)), rel=2e-6)
     assert float(measured["pb"]) == pytest.approx(float(model.frequency("pb", 1.90, 90.0, 0.1)), rel=2e-6)
+    assert float(measured["start_pa"]) == pytest.approx(1.5e-9, abs=2e-12)
+    assert float(measured["start_pb"]) == pytest.approx(4.7e-9, abs=2e-12)
 
 
 def test_hold_follows_the_ring_table():

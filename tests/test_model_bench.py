@@ -1,0 +1,134 @@
+# ------------------------------------------------------------------------------
+# test_model_bench.py: model bench steady runs and logic-run figures
+# ------------------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import bench  # noqa: E402
+import decks  # noqa: E402
+import fit    # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "model"
+
+# Runs of the steady case, each with a rough frequency to size it
+RUNS = [("pa", 1.62, 3.0e8), ("pa", 1.80, 3.9e8), ("pa", 1.98, 4.8e8),
+        ("pb", 1.62, 3.0e8), ("pb", 1.80, 3.9e8), ("pb", 1.98, 4.8e8)]
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def point(mode, level, hertz, temp=27.0, vss1=0.0):
+    return fit.Point(mode, level, temp, vss1, hertz, 1.7, level, 1e-4)
+
+
+# ------------------------------------------------------------------------------
+# Steady runs
+# ------------------------------------------------------------------------------
+
+def test_steady_known_answer():
+    points = bench.parse_steady(case("steady_good.txt"), RUNS)
+    assert [(item.mode, item.level) for item in points] == [(mode, level) for mode, level, _ in RUNS]
+
+    # Run 1 printed its rises 5 and 21 at 15.72680 and 56.58363 ns
+    assert points[1].freq == pytest.approx(16 / (5.658363e-08 - 1.572680e-08), rel=1e-5)
+    assert points[5].freq == pytest.approx(4.8002e8, rel=1e-9)
+    assert points[3].temp == 27.0 and points[3].vss1 == 0.0
+    assert math.isnan(points[0].current)
+
+
+@pytest.mark.parametrize("name", ["steady_missing.txt", "steady_garbled.txt", "steady_failed.txt"])
+def test_steady_missing_garbled_or_failed(name):
+    with pytest.raises(bench.BenchError):
+        bench.parse_steady(case(name), RUNS)
+
+
+def test_steady_wrong_run_fails():
+    swapped = RUNS[3:] + RUNS[:3]
+    with pytest.raises(bench.BenchError):
+        bench.parse_steady(case("steady_good.txt"), swapped)
+    with pytest.raises(bench.BenchError):
+        bench.parse_steady(case("steady_good.txt"), RUNS[:5])
+
+
+def test_steady_runs_take_the_held_frequency():
+    held = [point(mode, level, 1e8 * (index + 1)) for index, (mode, level) in
+            enumerate((mode, level) for mode in fit.MODES for level in bench.HELD)]
+    runs = bench.steady_runs(held)
+    assert [(mode, level) for mode, level, _ in runs] == [(mode, level) for mode in fit.MODES for level in bench.CAL_LEVELS]
+    assert runs[0][2] == 1e8 and runs[2][2] == 7e8 and runs[3][2] == 8e8
+    with pytest.raises(bench.BenchError):
+        bench.steady_runs([item for item in held if not (item.mode == "pb" and item.level == 1.80)])
+
+
+def test_steady_stop_covers_the_last_rise():
+    # 21.5 periods of a ring 3% slower, after the enable and the start
+    stop = decks.steady_stop(4e8)
+    assert stop == pytest.approx(2e-9 + 6e-9 + 21.5 / (0.97 * 4e8))
+    assert decks.steady_stop(2e8) > stop
+
+
+def test_steady_deck_runs_each_point_from_its_own_operating_point():
+    text = decks.steady_deck(Path("h.spice"), "n.spice", RUNS[:2], 27.0, 1.8, 0.0, 1.8)
+    assert text.count("\ntran 5e-12 ") == 2
+    assert "reltol=0.0001" in text
+    assert "alter vsense dc = 1.62" in text and "alter vsela dc = 1.8" in text
+    assert "rise=5" in text and "rise=21" in text and "16 / (s2_1 - s1_1)" in text
+
+
+# ------------------------------------------------------------------------------
+# Stepped transient against the steady runs
+# ------------------------------------------------------------------------------
+
+def test_stepped_error_takes_the_worst_either_order():
+    steady = [point("pa", 1.62, 3.0e8), point("pb", 1.98, 4.8e8)]
+    stepped = [point("pa", 1.62, 3.0e8 * 1.0001), point("pb", 1.98, 4.8e8 * 0.9997), point("pa", 1.70, 1e8)]
+    assert bench.stepped_error_pct(stepped, steady) == pytest.approx(0.03, rel=1e-6)
+    assert bench.stepped_error_pct(list(reversed(stepped)), list(reversed(steady))) == pytest.approx(0.03, rel=1e-6)
+
+
+def test_stepped_error_needs_a_match():
+    steady = [point("pa", 1.62, 3.0e8)]
+    with pytest.raises(bench.BenchError):
+        bench.stepped_error_pct([point("pb", 1.62, 3.0e8)], steady)
+    with pytest.raises(bench.BenchError):
+        bench.stepped_error_pct([point("pa", 1.62, 3.0e8, vss1=0.1)], steady)
+    with pytest.raises(bench.BenchError):
+        bench.stepped_error_pct([point("pa", 1.62, 3.0e8)], [])
+
+
+# ------------------------------------------------------------------------------
+# VSS1 crossing
+# ------------------------------------------------------------------------------
+
+def test_cross_error_known_answer():
+    # Worst is 1.90 V read as 1896.625 mV after calibration at the other VSS1
+    assert bench.cross_error(case("cross_good.txt")) == pytest.approx(3.375)
+
+
+def test_cross_error_either_order():
+    swapped = case("cross_good.txt").replace("cross 0", "cross x").replace("cross 1", "cross 0").replace("cross x", "cross 1")
+    assert bench.cross_error(swapped) == pytest.approx(3.375)
+    lines = case("cross_good.txt").splitlines()
+    assert bench.cross_error("\n".join(reversed(lines))) == pytest.approx(3.375)
+
+
+@pytest.mark.parametrize("name", ["cross_missing.txt", "cross_garbled.txt", "cross_repeated.txt"])
+def test_cross_error_missing_garbled_or_repeated(name):
+    with pytest.raises(bench.BenchError):
+        bench.cross_error(case(name))
+
+
+def test_garbled_logic_lines_fail():
+    with pytest.raises(bench.BenchError):
+        bench.dc_figures("cal_time_us 26.5\ndc 1.650 1650.x\ndc 1.700 1700\ndc 1.900 1900\ndc 1.950 1950\n")
+    with pytest.raises(bench.BenchError):
+        bench.droop_error("\n".join(["droop 50 0.000 1.700 17o0.0"] * 8), 50)
