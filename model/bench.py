@@ -289,8 +289,11 @@ def main():
     shifted = [point for point, step in zip(points, steps) if step.role == "vss1"]
 
     # Both headers at every calibration and read voltage at the other temperatures
+    others = [value for value in DRIFT_TEMPS if value != temp]
+    if len(others) != len(TEMP_HELD):
+        raise BenchError(f"the corner's {temp:g} C is none of {', '.join(f'{value:g}' for value in DRIFT_TEMPS)} C")
     warm, warm_held = [], []
-    for celsius, kept_out in zip([value for value in DRIFT_TEMPS if value != temp], TEMP_HELD):
+    for celsius, kept_out in zip(others, TEMP_HELD):
         steps = temperature_steps(vss1, kept_out)
         found = simulate(folder, f"temp_{celsius:g}", decks.header_at(header, celsius), netlist, steps, temp=celsius, **settings)
         warm += [point for point, step in zip(found, steps) if step.role == "temp"]

@@ -10,7 +10,7 @@ import numpy as np
 
 MODES = ("pa", "pb")
 CENTRE = 1.80
-TEMPERATURE_TERMS = ("k10", "k11", "k12", "k13", "k20", "k21", "k22", "k23")
+TEMPERATURE_TERMS = ("k10", "k11", "k12", "k13", "k14", "k20", "k21", "k22", "k23", "k24")
 
 POINT_LINE = re.compile(r"(?m)^point +(.+?)\s*$")
 FIELDS = ("index", "mode", "level", "temp", "vss1", "freq", "rail", "pin", "current", "start")
@@ -57,10 +57,12 @@ class Model:
     k11: float = 0.0
     k12: float = 0.0
     k13: float = 0.0
+    k14: float = 0.0
     k20: float = 0.0
     k21: float = 0.0
     k22: float = 0.0
     k23: float = 0.0
+    k24: float = 0.0
     vss1_fit: float = 0.0
     s_a: float = 0.0
     s_b: float = 0.0
@@ -89,8 +91,8 @@ class Model:
         side = mode[-1]
         f0, a1, a2, a3, a4 = (getattr(self, f"{name}_{side}") for name in ("f0", "a1", "a2", "a3", "a4"))
         slope = getattr(self, f"s_{side}")
-        first = self.k10 + self.k11 * y + self.k12 * y**2 + self.k13 * y**3
-        second = self.k20 + self.k21 * y + self.k22 * y**2 + self.k23 * y**3
+        first = self.k10 + self.k11 * y + self.k12 * y**2 + self.k13 * y**3 + self.k14 * y**4
+        second = self.k20 + self.k21 * y + self.k22 * y**2 + self.k23 * y**3 + self.k24 * y**4
         return (f0 * (1 + a1 * y + a2 * y**2 + a3 * y**3 + a4 * y**4)
                 * (1 + tau * first + tau**2 * second)
                 * (1 + slope * (np.asarray(vss1, float) - self.vss1_fit)))
@@ -194,8 +196,8 @@ def fit(points, r_source, t_fit, vss1_fit, temperature_points=(), vss1_points=()
             setattr(model, f"t_start_{mode[-1]}", float(np.mean(starts)))
 
     # Temperature terms, shared by both headers, as a ratio to the fit
-    # temperature. A term linear in y left 0.6% at 1.80 V (tt, -40 C), so
-    # each power of tau takes a cubic in y.
+    # temperature. A term linear in y left 1.6% at ss_cold and a cubic 0.03%,
+    # so each power of tau takes a quartic in y.
     if temperature_points:
         if {point.mode for point in temperature_points} != set(MODES):
             raise FitError("the temperature terms need points through both headers")
@@ -203,7 +205,7 @@ def fit(points, r_source, t_fit, vss1_fit, temperature_points=(), vss1_points=()
         for point in temperature_points:
             tau = point.temp - t_fit
             y = float(model.ring_volts(point.mode, point.level)) - CENTRE
-            rows.append([tau * y**power for power in range(4)] + [tau * tau * y**power for power in range(4)])
+            rows.append([tau * y**power for power in range(5)] + [tau * tau * y**power for power in range(5)])
             ratios.append(point.freq / float(model.frequency(point.mode, point.level)) - 1)
         terms = _solve(rows, ratios, "the temperature terms")
         for number, name in enumerate(TEMPERATURE_TERMS):

@@ -9,8 +9,8 @@
 //   Vcal   = vcal_level - R_SOURCE * I(vcal_level)         pin behind the source
 //   Vr     = V - I(V) * RHO_m / (V - VTP)                  header m drop
 //   f      = F0_m * (1 + A1_m*y + A2_m*y^2 + A3_m*y^3 + A4_m*y^4)    y = Vr - 1.80 V
-//            * (1 + tau*(K10 + K11*y + K12*y^2 + K13*y^3)
-//                 + tau^2*(K20 + K21*y + K22*y^2 + K23*y^3))
+//            * (1 + tau*(K10 + K11*y + K12*y^2 + K13*y^3 + K14*y^4)
+//                 + tau^2*(K20 + K21*y + K22*y^2 + K23*y^3 + K24*y^4))
 //            * (1 + S_m*s)
 //
 // V is the sensed rail of the selected header m over VSS1 (vdd1 for PA, the
@@ -41,14 +41,16 @@ module guasm_ring_model #(
   parameter real I2        = 0.833067,
   parameter real R_SOURCE  = 5.0,
   parameter real T_FIT     = 27.0,
-  parameter real K10       = -0.000299407,
-  parameter real K11       = -0.00357347,
-  parameter real K12       = 0.00437327,
-  parameter real K13       = -0.00522464,
-  parameter real K20       = 1.17872e-06,
-  parameter real K21       = 8.19865e-06,
-  parameter real K22       = -8.80942e-06,
-  parameter real K23       = 8.21772e-06,
+  parameter real K10       = -0.000298512,
+  parameter real K11       = -0.00357679,
+  parameter real K12       = 0.00416848,
+  parameter real K13       = -0.0050149,
+  parameter real K14       = 0.00620208,
+  parameter real K20       = 1.17673e-06,
+  parameter real K21       = 8.1817e-06,
+  parameter real K22       = -8.37959e-06,
+  parameter real K23       = 8.61969e-06,
+  parameter real K24       = -1.23476e-05,
   parameter real VSS1_FIT  = 0.0,
   parameter real S_A       = -3.55011e-05,
   parameter real S_B       = 0.000121686,
@@ -90,8 +92,8 @@ module guasm_ring_model #(
     else
       shape = F0_B * (1.0 + y * (A1_B + y * (A2_B + y * (A3_B + y * A4_B))));
     return shape
-              * (1.0 + tau * (K10 + y * (K11 + y * (K12 + y * K13)))
-                     + tau * tau * (K20 + y * (K21 + y * (K22 + y * K23))))
+              * (1.0 + tau * (K10 + y * (K11 + y * (K12 + y * (K13 + y * K14))))
+                     + tau * tau * (K20 + y * (K21 + y * (K22 + y * (K23 + y * K24)))))
               * (1.0 + shift);
   endfunction
 

@@ -67,7 +67,8 @@ def test_source_drop_only_on_pb():
     assert float(KNOWN.pin("pb", 1.80)) == pytest.approx(1.80 - 5.0 * float(KNOWN.current(1.80)))
 
 
-WARM = {"k10": -2e-4, "k11": -4e-3, "k12": 3e-3, "k13": -2e-3, "k20": 1e-6, "k21": 9e-6, "k22": -8e-6, "k23": 5e-6}
+WARM = {"k10": -2e-4, "k11": -4e-3, "k12": 3e-3, "k13": -2e-3, "k14": 4e-3,
+        "k20": 1e-6, "k21": 9e-6, "k22": -8e-6, "k23": 5e-6, "k24": -6e-6}
 READS = (1.62, 1.65, 1.70, 1.80, 1.90, 1.95, 1.98)
 
 
