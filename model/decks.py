@@ -8,7 +8,7 @@ import re
 
 SETTLE  = 1.2e-9      # after each step of the rail
 START   = 5e-9        # enable to a header's first window
-PERIODS = 2           # ring periods timed at each point
+PERIODS = 1           # ring periods in each of a point's two timings
 EDGE    = 0.5e-9      # rail step edge
 GAP     = 4e-9        # both headers off at a swap
 
@@ -59,6 +59,7 @@ def lowest_hz(process, temp, level):
 
 
 def hold_time(process, temp, level, settle=SETTLE):
+    """Up to half a period to the first crossing, then the two timings."""
     return settle + (PERIODS + 1.05) / lowest_hz(process, temp, level)
 
 
@@ -159,23 +160,35 @@ def deck(header_path, netlist_path, steps, process, temp, vdd_idle, vss1, vdd_cl
         opening.setdefault(step.mode, number)
     entries = {mode: number for number, (mode, _) in reversed(list(enumerate(starts)))}
     for number, (step, opens, closes) in enumerate(windows):
-        supply = "i(vsense)" if step.mode == "pa" else "i(vlevel)"
-        middle = f"{step.level / 2:.6g}"
         start = f"$&start_{entries[step.mode]}" if opening[step.mode] == number else "nan"
-        lines += [
-            f"meas tran t1_{number} when ring={middle} rise=1 td={opens:.9g}",
-            f"meas tran t2_{number} when ring={middle} rise={PERIODS + 1} td={opens:.9g}",
-            f"meas tran rail_{number} avg rail from=$&t1_{number} to=$&t2_{number}",
-            f"meas tran pin_{number} avg pin_{step.mode} from=$&t1_{number} to=$&t2_{number}",
-            f"meas tran i_{number} avg {supply} from=$&t1_{number} to=$&t2_{number}",
-            f"let f_{number} = {PERIODS} / (t2_{number} - t1_{number})",
-            f"let current_{number} = -i_{number}",
-            f"echo window {number} $&t2_{number} {closes:.9g}",
-            f"echo point {number} {step.mode} {step.level:.6g} {temp:g} {step.vss1:.6g} $&f_{number} "
-            f"$&rail_{number} $&pin_{number} $&current_{number} {start}",
-        ]
+        lines += point_lines(number, step, opens, closes, temp, start)
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", windows
+
+
+def point_lines(number, step, opens, closes, temp, start="nan"):
+    """Measures of one point on the vectors ring, rail and pin_pa or pin_pb, echoed as window and point lines."""
+    supply = "i(vsense)" if step.mode == "pa" else "i(vlevel)"
+    middle = f"{step.level / 2:.6g}"
+    last = 2 * PERIODS + 2
+
+    # Two timings of whole periods, from the first crossing of either edge
+    # and from the next, so a point waits at most half a period and the two
+    # edges' interpolation errors average out.
+    return [
+        f"meas tran c1_{number} when ring={middle} cross=1 td={opens:.9g}",
+        f"meas tran c2_{number} when ring={middle} cross=2 td={opens:.9g}",
+        f"meas tran c3_{number} when ring={middle} cross={last - 1} td={opens:.9g}",
+        f"meas tran c4_{number} when ring={middle} cross={last} td={opens:.9g}",
+        f"meas tran rail_{number} avg rail from=$&c1_{number} to=$&c3_{number}",
+        f"meas tran pin_{number} avg pin_{step.mode} from=$&c1_{number} to=$&c3_{number}",
+        f"meas tran i_{number} avg {supply} from=$&c1_{number} to=$&c3_{number}",
+        f"let f_{number} = {2 * PERIODS} / (c3_{number} - c1_{number} + c4_{number} - c2_{number})",
+        f"let current_{number} = -i_{number}",
+        f"echo window {number} $&c4_{number} {closes:.9g}",
+        f"echo point {number} {step.mode} {step.level:.6g} {temp:g} {step.vss1:.6g} $&f_{number} "
+        f"$&rail_{number} $&pin_{number} $&current_{number} {start}",
+    ]
 
 
 def steady_stop(hertz):

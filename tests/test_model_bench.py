@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 
 import math
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -132,3 +134,36 @@ def test_garbled_logic_lines_fail():
         bench.dc_figures("cal_time_us 26.5\ndc 1.650 1650.x\ndc 1.700 1700\ndc 1.900 1900\ndc 1.950 1950\n")
     with pytest.raises(bench.BenchError):
         bench.droop_error("\n".join(["droop 50 0.000 1.700 17o0.0"] * 8), 50)
+
+
+# ------------------------------------------------------------------------------
+# Point measures in ngspice
+# ------------------------------------------------------------------------------
+
+def test_point_measures_a_known_ring(tmp_path):
+    # A 300 MHz sine about 0.9 V stands for the ring; rail is the same sine,
+    # so its average over whole periods is 0.9 V, and the source feeds 2 mA.
+    assert shutil.which("ngspice"), "ngspice is missing"
+    step = decks.Step("grid", "pa", 1.80, 0.0)
+    lines = ["known ring", "vring ring 0 sin(0.9 0.9 300meg 0 0 40)", "vsense sense 0 1.7", "rload sense 0 850",
+             ".control", "set num_threads=1", "tran 5p 12n", "let rail = v(ring)", "let pin_pa = v(sense)",
+             *decks.point_lines(0, step, 1.37e-9, 8e-9, 27.0), "quit", ".endc", ".end"]
+    (tmp_path / "known.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "known.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    points = bench.parse_run(done.stdout, [step])
+    assert points[0].freq == pytest.approx(300e6, rel=2e-5)
+    assert points[0].rail == pytest.approx(0.9, abs=2e-3)
+    assert points[0].pin == pytest.approx(1.7, rel=1e-6)
+    assert points[0].current == pytest.approx(2e-3, rel=1e-5)
+
+
+def test_point_that_outlasts_its_step_fails(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is missing"
+    step = decks.Step("grid", "pa", 1.80, 0.0)
+    lines = ["slow ring", "vring ring 0 sin(0.9 0.9 300meg 0 0 40)", "vsense sense 0 1.7", "rload sense 0 850",
+             ".control", "set num_threads=1", "tran 5p 12n", "let rail = v(ring)", "let pin_pa = v(sense)",
+             *decks.point_lines(0, step, 1.37e-9, 4e-9, 27.0), "quit", ".endc", ".end"]
+    (tmp_path / "slow.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "slow.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    with pytest.raises(bench.BenchError):
+        bench.parse_run(done.stdout, [step])
