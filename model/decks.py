@@ -36,9 +36,6 @@ RING = {
 MARGIN = 0.93
 RISE_MARGIN = 0.9
 
-KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
-
 @dataclasses.dataclass(frozen=True)
 class Step:
     role: str         # grid, held, temp, vss1 or sample
@@ -80,7 +77,6 @@ def _circuit(title, header_path, netlist_path, vdd_clean, sources):
         title,
         f'.include "{header_path}"',
         f'.include "{netlist_path}"',
-        f'.include "{os.path.expandvars(KIT_CELLS)}"',
         "",
         "vvss   vss  0    0",
         f"vclean vdd  0    {vdd_clean}",
