@@ -20,7 +20,7 @@ module guasm_ring_counter (
   logic [15:0] binary;
   logic [3:0]  pair;    // pair[k]: binary[4k+1:4k] is 11 (see below)
   logic        low_e;   // binary[3:0] is E
-  logic [2:1]  full;    // full[k]: nibble k is F, one count late
+  logic [2:1]  full;    // full[k]: nibble k is F, two counts late
   logic [2:0]  carry;   // carry[k]: binary[4k+3:0] is all ones
 
   // Every flop's input is at most a three-input gate and an XOR of other
@@ -29,10 +29,11 @@ module guasm_ring_counter (
   // Nibble 0 steps on every edge. pair[0] and low_e are registered one
   // count early from it, so they are high exactly while the pattern holds.
   // A higher nibble steps only on its carry, at least 16 edges apart, so
-  // its pair and full flags, registered one count late, have settled by
-  // the next carry. carry[k] is registered one count early from low_e,
-  // and is high exactly while binary[4k+3:0] is all ones, so every nibble
-  // steps on the same edge as a full-width increment would.
+  // its pair flag, registered one count late, and its full flag, taken
+  // from the pair flag and registered two counts late, have settled long
+  // before the next carry. carry[k] is registered one count early from
+  // low_e, and is high exactly while binary[4k+3:0] is all ones, so every
+  // nibble steps on the same edge as a full-width increment would.
   always_ff @(posedge ring_clk or posedge clear) begin
     if (clear) begin
       binary    <= 16'h0000;
@@ -52,8 +53,10 @@ module guasm_ring_counter (
         pair[k] <= binary[4*k +: 2] == 2'b11;
 
       low_e   <= binary[3:0] == 4'hD;
-      full[1] <= binary[7:4] == 4'hF;
-      full[2] <= binary[11:8] == 4'hF;
+      // One gate from a flag flop, because a four-bit compare of the
+      // nibble's own loaded flops left the slow library 20 ps.
+      full[1] <= pair[1] & (binary[7:6] == 2'b11);
+      full[2] <= pair[2] & (binary[11:10] == 2'b11);
 
       carry[0] <= low_e;
       carry[1] <= low_e & full[1];
