@@ -9,28 +9,39 @@ source /opt/signoff/sdc.tcl
 # Library
 # ------------------------------------------------------------------------------
 
-# GUASM_LIBRARY names the one library that a session times, slow or fast.
-# The flow leaves it unset and holds both libraries in one session, so it
-# repairs against the slow library's ring_clk period, the longer of the two.
+# GUASM_LIBRARY names the one library that a session times: slow, or one
+# of the two fast libraries. The flow leaves it unset and holds the slow and
+# fast libraries in one session, so it repairs against the slow library's
+# ring_clk period, the longer of the two.
 if {[info exists ::env(GUASM_LIBRARY)]} {
   set guasm_library $::env(GUASM_LIBRARY)
 } else {
   set guasm_library flow
 }
-if {$guasm_library ni {slow fast flow}} {
-  error "GUASM_LIBRARY must be slow or fast, not $guasm_library"
+if {$guasm_library ni {slow fast fast_high flow}} {
+  error "GUASM_LIBRARY must be slow, fast or fast_high, not $guasm_library"
 }
 
 # ring_clk at the ring's own maximum in each library (ns)
-#   slow  ss_n40C_1v60  ring testbench on the extracted core, ss, 1.98 V,
-#                       -40 C: 432.6 MHz, plus 10% gives 475.9 MHz
-#   fast  ff_n40C_1v95  650 MHz, the specification's ring frequency limit
-set ring_period [dict get {slow 2.101 fast 1.538 flow 2.101} $guasm_library]
+#   slow       ss_n40C_1v60  ring testbench on the extracted core, ss,
+#                            1.98 V, -40 C: 432.6 MHz, plus 10% gives
+#                            475.9 MHz
+#   fast       ff_n40C_1v76  650 MHz, the specification's ring frequency
+#   fast_high  ff_n40C_1v95  limit
+set ring_period [dict get {slow 2.101 fast 1.538 fast_high 1.538 flow 2.101} $guasm_library]
 
-# Shaper's worst high time, 47.1% of the period (GUASM crossing runs,
-# section 3, case 1: ss, -40 C, ring at 1.62 V, clean domain at 1.89 V).
-# The waveform carries it, so the pulse width checks see it.
-set ring_high [expr {0.471 * $ring_period}]
+# Gray launch to first synchroniser flop, clock latency left out, setup of
+# the first flop included (ns). The slow library's clock to output and setup
+# take about 1.2 ns of it, and the rest is left to the wire, so a first
+# flop placed away from its launching flop fails here while repair, which
+# works to 0.12 ns, leaves the launching flop alone.
+set gray_path_max 1.5
+
+# Duty window of the shaper's locked row, 40 to 60%. ring_clk carries the
+# short high pulse and ring_clk_wide, on the same port, the short low pulse,
+# so the pulse width checks see both.
+set duty_min 0.40
+set duty_max 0.60
 
 # ------------------------------------------------------------------------------
 # Clocks
@@ -40,13 +51,24 @@ set ring_high [expr {0.471 * $ring_period}]
 set clk_period 10.0
 
 create_clock -name clk      -period $clk_period  [get_ports clk]
-create_clock -name ring_clk -period $ring_period -waveform [list 0 $ring_high] [get_ports ring_clk]
+create_clock -name ring_clk -period $ring_period \
+  -waveform [list 0 [expr {$duty_min * $ring_period}]] [get_ports ring_clk]
+set ring_clocks [get_clocks ring_clk]
+
+# Clock tree synthesis takes one clock a net, so the flow builds and
+# repairs with ring_clk alone, and ring_clk_wide joins it for sign-off.
+if {$guasm_library ne "flow"} {
+  create_clock -name ring_clk_wide -period $ring_period -add \
+    -waveform [list 0 [expr {$duty_max * $ring_period}]] [get_ports ring_clk]
+  set_clock_groups -physically_exclusive -group ring_clk -group ring_clk_wide
+  set ring_clocks [get_clocks {ring_clk ring_clk_wide}]
+}
 
 # Jitter allowances
 set_clock_uncertainty -setup 0.10 [get_clocks clk]
 set_clock_uncertainty -hold  0.05 [get_clocks clk]
-set_clock_uncertainty -setup 0.05 [get_clocks ring_clk]
-set_clock_uncertainty -hold  0.03 [get_clocks ring_clk]
+set_clock_uncertainty -setup 0.05 $ring_clocks
+set_clock_uncertainty -hold  0.03 $ring_clocks
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]
@@ -99,18 +121,19 @@ if {[llength $gray_launch] != 16 || [llength $gray_capture] != 16 || [llength $c
     [llength $gray_capture] gray_meta, [llength $clear_launch] counter_clear"
 }
 
-# Gray word into the first synchroniser flops, ring_clk to clk. Each bit's
-# delay from the launching flop's clock pin to the D pin of gray_meta, with
-# the capturing flop's setup counted, is held under one ring_clk period of
-# the library, so successive Gray changes, one ring period apart, reach the
-# synchroniser in order. The minimum of 0 replaces the hold check between
-# the two unrelated clocks. The bus skew itself, ring_clk tree included, is
-# the gray_skew row, measured on the routed design by guasm_timing.tcl.
-set_min_delay -ignore_clock_latency 0            -from $gray_launch -to $gray_capture
-set_max_delay -ignore_clock_latency $ring_period -from $gray_launch -to $gray_capture
+# Gray word into the first synchroniser flops, ring_clk to clk. The bits'
+# arrival spread moves each sample's effective instant, so it is held within
+# 0.2 ns (gray_skew, ring_clk tree included, measured by guasm_timing.tcl).
+# Each bit's delay from its launching flop's clock pin to the D pin of
+# gray_meta, with the capturing flop's setup counted, is kept under
+# gray_path_max, well inside one ring period, so a first flop that the
+# placer moves away from its launching flop shows here. The minimum of 0
+# replaces the hold check between the two unrelated clocks.
+set_min_delay -ignore_clock_latency 0              -from $gray_launch -to $gray_capture
+set_max_delay -ignore_clock_latency $gray_path_max -from $gray_launch -to $gray_capture
 
 # counter_clear is released only while the ring is stopped, two clk cycles
 # before ring_en rises, so recovery and removal at the ring_clk flops never
 # bind and one clk period bounds its arrival.
-set_max_delay $clk_period -ignore_clock_latency -from $clear_launch -to [get_clocks ring_clk]
-set_false_path -hold -from $clear_launch -to [get_clocks ring_clk]
+set_max_delay $clk_period -ignore_clock_latency -from $clear_launch -to $ring_clocks
+set_false_path -hold -from $clear_launch -to $ring_clocks

@@ -2,13 +2,17 @@
 # guasm_timing.tcl: routed timing of the logic in one library
 # ------------------------------------------------------------------------------
 
-# Design and parasitics
+# Design, and its parasitics extracted with the library's own rules
 read_liberty $::env(GUASM_LIBERTY)
 read_db      $::env(GUASM_ODB)
-read_spef    $::env(GUASM_SPEF)
 
-# The SDC picks its ring_clk period and Gray window from GUASM_LIBRARY.
-# Port loads set in it are timed correctly only once the SPEF is read again.
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(GUASM_RCX_RULES)
+write_spef $::env(GUASM_SPEF)
+read_spef  $::env(GUASM_SPEF)
+
+# The SDC picks its ring_clk period from GUASM_LIBRARY. Port loads set in
+# it are timed correctly only once the SPEF is read again.
 set ::clock_tree_built 1
 read_sdc  $::env(GUASM_SDC)
 read_spef $::env(GUASM_SPEF)
@@ -19,6 +23,7 @@ proc section {name} {
 }
 
 section "library $::env(GUASM_LIBRARY)"
+section "parasitics [file tail $::env(GUASM_RCX_RULES)]"
 
 # Worst slack
 section setup

@@ -3,17 +3,19 @@
 # run_flow.py: the kit's stock OpenROAD flow on guasm_logic, and its figures
 # ------------------------------------------------------------------------------
 # Runs OpenROAD-flow-scripts ($FLOW_HOME) with flow/config.mk in its own work
-# folder, times the routed design once in the slow and once in the fast
-# library with flow/guasm_timing.tcl, and prints
+# folder, then times the routed design in each library alone with
+# flow/guasm_timing.tcl, on parasitics extracted with the kit's maximum rules
+# for the slow library and its minimum rules for the fast ones. It prints
 #
 #   setup_slack_slow_ns  hold_slack_slow_ns  setup_slack_fast_ns
 #   hold_slack_fast_ns   route_violations    gray_skew_ns
 #
-# and the placed cell area. A setup figure is the worse of the worst setup
-# slack and the worst pulse width or period slack of that library. The Gray
-# skew is the widest spread, over the 16 gray_meta D pins, of one kind of
-# arrival (late or early, rise or fall), in the library where it is widest.
-# Anything that fails or can't be read ends the run with no figure printed.
+# and the figures of each library. A setup figure is the worse of the worst
+# setup slack and the worst pulse width or period slack. The fast figures
+# are the worse of the two fast libraries. The Gray skew is the latest late
+# arrival less the earliest early arrival over the 16 gray_meta D pins and
+# both edges, in the library where it is largest. Anything that fails or
+# can't be read ends the run with no figure printed.
 
 import json
 import math
@@ -27,10 +29,18 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 FLOW = ROOT / "flow"
 LIBERTY = "libs.ref/sky130_fd_sc_hd/lib"
+RCX_RULES = "libs.tech/openlane/rules.openrcx.sky130A.{}.calibre"
+
+# Library, its Liberty file and its extraction rules. ff_n40C_1v76 lies
+# inside the clean domain's 1.71 to 1.89 V. ff_n40C_1v95 lies above it and
+# is kept, because no fast library lies between the two, so it bounds the
+# hold time of a fast die at 1.89 V.
 LIBRARIES = {
-    "slow": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
-    "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+    "slow":      ("sky130_fd_sc_hd__ss_n40C_1v60.lib", "max"),
+    "fast":      ("sky130_fd_sc_hd__ff_n40C_1v76.lib", "min"),
+    "fast_high": ("sky130_fd_sc_hd__ff_n40C_1v95.lib", "min"),
 }
+CORNERS = {"slow": ("slow",), "fast": ("fast", "fast_high")}
 GRAY_BITS = 16
 # The flow takes about 8 minutes on 3 threads; twice that ends it.
 FLOW_TIMEOUT_S = 1800
@@ -104,6 +114,7 @@ def pulse_width_slack(found):
 
 
 def gray_skew(found):
+    """Latest late arrival less earliest early arrival, every bit and edge."""
     if "gray_arrival" not in found:
         raise ReportError("no gray_arrival section in the timing report")
     arrivals = {}
@@ -116,11 +127,16 @@ def gray_skew(found):
         bit = int(match.group(1))
         if bit in arrivals:
             raise ReportError(f"gray_arrival: bit {bit} twice")
-        arrivals[bit] = [finite(word, "gray_arrival") for word in match.group(2).split()]
+        late_rise, late_fall, early_rise, early_fall = (
+            finite(word, "gray_arrival") for word in match.group(2).split())
+        if early_rise > late_rise or early_fall > late_fall:
+            raise ReportError(f"gray_arrival: bit {bit} has an early arrival after its late one")
+        arrivals[bit] = (late_rise, late_fall, early_rise, early_fall)
     if sorted(arrivals) != list(range(GRAY_BITS)):
         raise ReportError(f"gray_arrival: {len(arrivals)} bits, {GRAY_BITS} expected")
-    columns = zip(*arrivals.values())
-    return max(max(column) - min(column) for column in columns)
+    latest = max(max(times[:2]) for times in arrivals.values())
+    earliest = min(min(times[2:]) for times in arrivals.values())
+    return latest - earliest
 
 
 def parse_timing_report(text, library):
@@ -130,6 +146,10 @@ def parse_timing_report(text, library):
     if heading not in found:
         named = [name for name in found if name.startswith("library ")]
         raise ReportError(f"report of {named or 'no library'}, library {library} expected")
+    rules = f"parasitics {Path(RCX_RULES.format(LIBRARIES[library][1])).name}"
+    if rules not in found:
+        named = [name for name in found if name.startswith("parasitics ")]
+        raise ReportError(f"{library} library timed with {named or 'no parasitics'}, {rules} expected")
     return {
         "setup_slack_ns": worst_slack(found, "setup", "max"),
         "hold_slack_ns": worst_slack(found, "hold", "min"),
@@ -153,17 +173,27 @@ def parse_route_metrics(text):
     return value
 
 
+def setup_slack(report):
+    return min(report["setup_slack_ns"], report["pulse_width_slack_ns"])
+
+
+def hold_slack(report):
+    return report["hold_slack_ns"]
+
+
 def figures(reports, violations):
-    """The bench's figures in print order, and the library of the Gray skew."""
+    """The bench's figures in print order, and the library that sets each."""
     values = {}
-    for library in ("slow", "fast"):
-        report = reports[library]
-        values[f"setup_slack_{library}_ns"] = min(report["setup_slack_ns"], report["pulse_width_slack_ns"])
-        values[f"hold_slack_{library}_ns"] = report["hold_slack_ns"]
+    sources = {}
+    for corner, libraries in CORNERS.items():
+        for kind, slack in (("setup", setup_slack), ("hold", hold_slack)):
+            name = f"{kind}_slack_{corner}_ns"
+            sources[name] = min(libraries, key=lambda library: slack(reports[library]))
+            values[name] = slack(reports[sources[name]])
     values["route_violations"] = violations
-    skew_library = max(("slow", "fast"), key=lambda library: reports[library]["gray_skew_ns"])
-    values["gray_skew_ns"] = reports[skew_library]["gray_skew_ns"]
-    return values, skew_library
+    sources["gray_skew_ns"] = max(LIBRARIES, key=lambda library: reports[library]["gray_skew_ns"])
+    values["gray_skew_ns"] = reports[sources["gray_skew_ns"]]["gray_skew_ns"]
+    return values, sources
 
 
 # ------------------------------------------------------------------------------
@@ -186,7 +216,7 @@ def run(command, log, env, timeout):
 def main():
     flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    work = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="guasm_flow_"))
+    work = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="guasm_flow_")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     if not (flow_home / "Makefile").is_file():
         raise FlowError(f"no OpenROAD-flow-scripts Makefile in {flow_home}")
@@ -199,18 +229,19 @@ def main():
     base = "sky130hd/guasm_logic/base"
     results = orfs / "results" / base
     logs = orfs / "logs" / base
-    for needed in (results / "6_final.odb", results / "6_final.spef", logs / "5_2_route.json"):
+    for needed in (results / "6_final.odb", logs / "5_2_route.json"):
         if not needed.is_file():
             raise FlowError(f"the flow left no {needed}")
 
     reports = {}
-    for library, liberty in LIBRARIES.items():
+    for library, (liberty, rules) in LIBRARIES.items():
         log = work / f"timing_{library}.rpt"
         timing_env = env | {
             "GUASM_LIBRARY": library,
             "GUASM_LIBERTY": str(pdk_root / "sky130A" / LIBERTY / liberty),
+            "GUASM_RCX_RULES": str(pdk_root / "sky130A" / RCX_RULES.format(rules)),
             "GUASM_ODB": str(results / "6_final.odb"),
-            "GUASM_SPEF": str(results / "6_final.spef"),
+            "GUASM_SPEF": str(work / f"{library}.spef"),
             "GUASM_SDC": str(FLOW / "guasm_logic.sdc"),
         }
         run(["openroad", "-exit", "-no_init", "-no_splash", str(FLOW / "guasm_timing.tcl")],
@@ -218,14 +249,16 @@ def main():
         reports[library] = parse_timing_report(log.read_text(), library)
 
     violations = parse_route_metrics((logs / "5_2_route.json").read_text())
-    values, skew_library = figures(reports, violations)
+    values, sources = figures(reports, violations)
     area = cell_area(logs / "6_report.json")
 
     for name, value in values.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
-    print(f"gray_skew_library = {skew_library}")
-    for library in LIBRARIES:
-        print(f"pulse_width_slack_{library}_ns = {reports[library]['pulse_width_slack_ns']:.4f}")
+    for name, library in sources.items():
+        print(f"{name.removesuffix('_ns')}_library = {library}")
+    for library, report in reports.items():
+        for name, value in report.items():
+            print(f"{library}_{name} = {value:.4f}")
     print(f"cell_area_um2 = {area:.1f}")
 
 
