@@ -18,6 +18,7 @@ SKY130_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export VERILOG_FILES      = $(filter-out %/guasm_cosim.sv,$(wildcard $(GUASM_ROOT)/rtl/guasm_*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(GUASM_FLOW)/guasm_logic.sdc
+export PRE_FLOORPLAN_TCL  = $(GUASM_FLOW)/gray_launch.tcl
 
 # SDC_FILE is no longer set when POST_CTS_TCL runs.
 export GUASM_SDC          = $(GUASM_FLOW)/guasm_logic.sdc
@@ -47,6 +48,10 @@ export ABC_CLOCK_PERIOD_IN_PS  = 2101
 export CORE_UTILIZATION = 25
 export PLACE_DENSITY    = 0.40
 
+# ring_clk is moved beside the placed ring counter, before the tree is
+# built.
+export POST_GLOBAL_PLACE_TCL = $(GUASM_FLOW)/ring_clk_pin.tcl
+
 # Placement is not timing driven. Its rebuffering adds about a thousand
 # buffers whenever the slow library's clk paths are far from closure, and
 # the detailed router's run time grows with them.
@@ -61,7 +66,10 @@ export GPL_TIMING_DRIVEN = 0
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(GUASM_FLOW)/post_cts.tcl
 export HOLD_SLACK_MARGIN      = 0.05
-export SETUP_SLACK_MARGIN     = 0.02
+
+# Setup is repaired to 0.12 ns on the flow's estimates, so that the slow
+# library keeps 0.1 ns on the maximum extraction.
+export SETUP_SLACK_MARGIN     = 0.12
 export SKIP_LAST_GASP         = 1
 
 # Slew and capacitance are repaired with 10% to spare, because the routed

@@ -122,12 +122,10 @@ if {[llength $gray_launch] != 16 || [llength $gray_capture] != 16 || [llength $c
 }
 
 # Gray word into the first synchroniser flops, ring_clk to clk. The bits'
-# arrival spread moves each sample's effective instant, so it is held within
-# 0.2 ns (gray_skew, ring_clk tree included, measured by guasm_timing.tcl).
-# Each bit's delay from its launching flop's clock pin to the D pin of
-# gray_meta, with the capturing flop's setup counted, is kept under
-# gray_path_max, well inside one ring period, so a first flop that the
-# placer moves away from its launching flop shows here. The minimum of 0
+# arrival spread moves each sample's effective instant, and is the gray_skew
+# row, ring_clk tree included, measured by guasm_timing.tcl. Each bit's
+# delay from its launching flop's clock pin to the D pin of gray_meta, with
+# that flop's setup counted, is held under gray_path_max. The minimum of 0
 # replaces the hold check between the two unrelated clocks.
 set_min_delay -ignore_clock_latency 0              -from $gray_launch -to $gray_capture
 set_max_delay -ignore_clock_latency $gray_path_max -from $gray_launch -to $gray_capture

@@ -62,11 +62,12 @@ module guasm_ring_counter (
       carry[1] <= low_e & full[1];
       carry[2] <= low_e & full[1] & full[2];
 
-      // G(binary - 1)[0] always equals binary[1]. Formed from binary, the two
-      // flops would be one to synthesis, and the counter's load on it would
-      // make bit 0 about 0.3 ns late at the crossing. Bit 0 toggles on its
-      // own instead, on the edges that step binary[1].
-      gray_flip[0]    <= gray_flip[0] ^ binary[0];
+      // G(binary - 1)[0] always equals binary[1]. Formed as binary[1]'s own
+      // next value, the two flops would be one to synthesis, and the
+      // counter's load on it would make bit 0 late at the crossing. pair[0]
+      // stands in for binary[1] & binary[0], so synthesis keeps a flop of
+      // its own, which loads nothing but the crossing.
+      gray_flip[0]    <= (binary[1] | binary[0]) & ~pair[0];
       gray_flip[15:1] <= binary[15:1] ^ (binary[15:1] >> 1) ^ GRAY_FLIP[15:1];
     end
   end
