@@ -20,7 +20,7 @@ module guasm_ring_counter (
   logic [15:0] binary;
   logic [3:0]  pair;    // pair[k]: binary[4k+1:4k] is 11 (see below)
   logic        low_e;   // binary[3:0] is E
-  logic [2:1]  full;    // full[k]: nibble k is F, one count late
+  logic [2:1]  full;    // full[k]: nibble k is F, two counts late
   logic [2:0]  carry;   // carry[k]: binary[4k+3:0] is all ones
 
   // Every flop's input is at most a three-input gate and an XOR of other
@@ -29,10 +29,11 @@ module guasm_ring_counter (
   // Nibble 0 steps on every edge. pair[0] and low_e are registered one
   // count early from it, so they are high exactly while the pattern holds.
   // A higher nibble steps only on its carry, at least 16 edges apart, so
-  // its pair and full flags, registered one count late, have settled by
-  // the next carry. carry[k] is registered one count early from low_e,
-  // and is high exactly while binary[4k+3:0] is all ones, so every nibble
-  // steps on the same edge as a full-width increment would.
+  // its pair flag, registered one count late, and its full flag, taken
+  // from the pair flag and registered two counts late, have settled long
+  // before the next carry. carry[k] is registered one count early from
+  // low_e, and is high exactly while binary[4k+3:0] is all ones, so every
+  // nibble steps on the same edge as a full-width increment would.
   always_ff @(posedge ring_clk or posedge clear) begin
     if (clear) begin
       binary    <= 16'h0000;
@@ -52,18 +53,21 @@ module guasm_ring_counter (
         pair[k] <= binary[4*k +: 2] == 2'b11;
 
       low_e   <= binary[3:0] == 4'hD;
-      full[1] <= binary[7:4] == 4'hF;
-      full[2] <= binary[11:8] == 4'hF;
+      // One gate from a flag flop, because a four-bit compare of the
+      // nibble's own loaded flops left the slow library 20 ps.
+      full[1] <= pair[1] & (binary[7:6] == 2'b11);
+      full[2] <= pair[2] & (binary[11:10] == 2'b11);
 
       carry[0] <= low_e;
       carry[1] <= low_e & full[1];
       carry[2] <= low_e & full[1] & full[2];
 
-      // G(binary - 1)[0] always equals binary[1]. Formed from binary, the two
-      // flops would be one to synthesis, and the counter's load on it would
-      // make bit 0 about 0.3 ns late at the crossing. Bit 0 toggles on its
-      // own instead, on the edges that step binary[1].
-      gray_flip[0]    <= gray_flip[0] ^ binary[0];
+      // G(binary - 1)[0] always equals binary[1]. Formed as binary[1]'s own
+      // next value, the two flops would be one to synthesis, and the
+      // counter's load on it would make bit 0 late at the crossing. pair[0]
+      // stands in for binary[1] & binary[0], so synthesis keeps a flop of
+      // its own, which loads nothing but the crossing.
+      gray_flip[0]    <= (binary[1] | binary[0]) & ~pair[0];
       gray_flip[15:1] <= binary[15:1] ^ (binary[15:1] >> 1) ^ GRAY_FLIP[15:1];
     end
   end
