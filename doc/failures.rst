@@ -452,3 +452,67 @@ ring_dies_in_measurement).
 - The clamp check's stand-in ring through PA ran at 20 MHz, which leaves the
   sample still for four cycles in five, so it now runs at 200 MHz, which
   still reads below zero after the stand-in's calibration.
+
+17. Gray bus skew above 0.2 ns by the full measure
+==================================================
+
+Measured as the latest late arrival less the earliest early arrival over
+every Gray bit and both edges at the first synchroniser flops, the signed-off
+layout's skew was 0.289 ns at the slow library (its old figure, 0.074 ns,
+took the spread of each kind of arrival apart). Three attempts were made,
+each on the routed logic at the slow library with the kit's maximum
+extraction rules.
+
+- The Gray nets were held unbuffered (dont_touch) with a 1.5 ns data bound.
+  The pin placer put ring_clk 290 um from the counter, so the port wire
+  added 0.19 ns to the clock tree and slowed the root buffer's edge to
+  0.4 ns. Skew 0.362 ns.
+- The ring_clk pin was moved beside the placed counter, and Gray bit 0 became
+  a flop of its own with no feedback. Skew 0.274 ns, the best figure, which
+  the flow now gives.
+- A timing what-if on that layout, not a flow run, put a cell whose rise is
+  slower than its fall before each first flop. a21boi_0 gave 0.234 ns,
+  nor3b_1 0.242 ns, mux2i_2 0.238 ns and buf_1 0.315 ns, because the added
+  delay is derated too.
+
+Of the 0.274 ns, 0.226 ns lies within one bit: the 5% derate on about 1.4 ns
+of ring_clk tree and clock to output (about 0.137 ns) and the reset flop's
+fall, 0.089 ns slower than its rise. No delay window or placement removes
+it with the kit's reset flop. The row stands on the open list with its best
+figure.
+
+*Failures met on the way.* dont_touch on the launch flops blocked the
+buffering of counter_clear (RSZ-3006), so only the nets are held. A second
+clock on the ring_clk net stops clock tree synthesis (CTS-0114), so the 60%
+duty waveform (ring_clk_wide) exists only in the sign-off timing runs.
+
+18. Model bench temperature term and run time
+=============================================
+
+With both headers at seven voltages at -40 and 105 C, the temperature term
+linear in the ring voltage, which had been fitted on PA at 1.65 and 1.95 V
+alone, left up to 0.65% at tt and 1.57% at ss_cold, about 12 mV of reading.
+A cubic left 0.03% at ss_cold. Each power of the temperature now takes a
+quartic in the ring voltage, fitted on both headers, and leaves at most
+0.018% on the held-out temperature points (ff_hot). The new fit also turned
+the ss_cold drift from +0.82 to -0.75 mV/C.
+
+A first plan (three periods a point, the tighter tolerance, steady runs and
+28 temperature points) ran into the bench's 10-minute limit at tt on the
+loaded machine. Each point is now timed over one period from both edges, and
+each steady run stops just after its last rise. The nominal run still takes
+about 3.7 times the earlier run's time steps, most of them in the six steady
+runs of 16 periods, and misses the 150 s CPU budget of the architecture
+(section 7). It stands on the open list with its measured time.
+
+19. Ring node trim and substrate tap rows
+=========================================
+
+A first trim of the ring nodes ran n5's stub up from the lower track into
+n2's track and shorted three nodes in extraction. The stub now points down.
+The first full run of the core then failed its fault check, because with the
+mid diffusion shortened n5's growth of 0.26 um left 0.435 um to n4, under the
+layout script's 0.46 um assertion, so the planted fault's build stopped. The
+growth is now 0.20 um. The first top p-tap row failed DRC (psdm.1 against the
+axis tap's implant, m4.2 where the stack met the vss rail), and was moved up
+by 0.36 um with the vss risers run up to it.
