@@ -10,7 +10,10 @@ The plan was reviewed before design by reviewers who had only the
 requirements and the plan, and then changed. A second review of the plan
 added three cases (R1 to R3). A third review, of the well plan that moves
 every NMOS body outside the ring onto the substrate and of the plan for the
-drawn core and the model, added five more (W1 to W5). Each finding is
+drawn core and the model, added five more (W1 to W5). A review of the
+signed-off monitor added B1 to B8, and a review of the plan's three steps
+beyond the specification (every block drawn, background calibration and the
+multi-probe map) added M1 to M8. Each finding is
 listed below with its failing case, severity, fix and the test or run that
 covers it. Every covering test runs in ``signoff run signoff/guasm.toml``
 unless the entry names a run outside CI.
@@ -244,3 +247,158 @@ The findings are listed in the order of the review.
      - DR13's entry now says that the gate-to-source voltage bounds the oxide
        field while the channel is on.
      - Ring and whole benches at ff_hot, as for DR13
+   * - B1
+     - A ring dead when measurement starts never set cal_error. Every read
+       window after the header change was discarded, and cal_error was
+       updated only on kept windows, so 40 us after the ring stopped at
+       cal_done cal_error was 0 with no reading.
+     - Serious
+     - A zero count sets cal_error in discarded windows too, and only the
+       reading is dropped. A window whose ring stopped before its end gives
+       no reading, and the window after it is discarded.
+     - The logic bench's dead_ring_at_cal_done check (ring_clk forced low at
+       cal_done, cal_error within two read windows, no reading), which failed
+       on the RTL before the fix (design failure notes, section 16), and
+       ring_dies_in_measurement (no reading after the ring stops)
+   * - B2
+     - With reltol 2e-4 and a 20 ps step, PB's frequency in the model bench's
+       stepped transient lay up to 0.037% off a steady run, about +0.34 mV of
+       reading, and the held points of the same transient could not show it.
+     - Serious
+     - The stepped transient runs at reltol 1e-4 with a 5 ps maximum step.
+       model_agreement compares the model with steady runs of the extracted
+       core at 1.62, 1.80 and 1.98 V through each header, each a run of its
+       own in the same bench run.
+     - model_agreement and model_shape (model bench, every corner)
+   * - B3
+     - gray_skew took the spread of each kind of arrival apart (0.074 ns),
+       while the latest late arrival less the earliest early one over every
+       Gray bit was 0.286 ns.
+     - Medium
+     - The row measures the latest late arrival less the earliest early one
+       over every bit and both edges. The Gray nets are held unbuffered, the
+       ring_clk pin is placed beside the counter, and Gray bit 0 is a flop
+       with no feedback. Three recorded attempts reach 0.274 ns, of which
+       0.226 ns lies within one bit (derate on the clock tree and clock to
+       output, and the reset flop's fall against its rise), so the row stays
+       on the open list with that figure.
+     - gray_skew (flow bench)
+   * - B4
+     - Timing used the flow's nominal parasitics, carried only the worst high
+       time in the ring_clk waveform, timed the fast corner at 1.95 V, and
+       left +0.020 ns of slow setup slack.
+     - Minor
+     - Each library is timed on its own extraction (the kit's maximum rules
+       for the slow library, minimum for the fast ones). ring_clk carries
+       40% and 60% duty waveforms, so both pulse widths are checked. The fast
+       corner is timed at ff_n40C_1v76, inside the clean domain, with hold
+       also at ff_n40C_1v95. The nibble flags are built one gate deep from
+       registered pair flags, and setup is repaired to 0.12 ns.
+     - setup_slack_slow, hold_slack_slow, setup_slack_fast and hold_slack_fast
+       (flow bench)
+   * - B5
+     - The ring nodes' extracted wiring spanned 2.69 fF (n3) to 3.30 fF (n1),
+       against the plan's equal load on every node.
+     - Minor
+     - Each node's track is trimmed, and n2 and n5 get a short second-metal
+       stub, so the nodes carry 3.03 to 3.12 fF (3.1% spread).
+     - The core's extraction (``signoff extract signoff/guasm_core.toml``,
+       every capacitor on each node summed), recorded in the datasheet
+   * - B6
+     - The substrate was tied at three small strips. A header driver NMOS sat
+       several microns from the nearest substrate tap.
+     - Minor
+     - vss p-tap rows along the top of the tub, under both header arrays and
+       over the header rows. No substrate NMOS lies more than 2.6 um from a
+       tap.
+     - The core's drc and lvs (``signoff run signoff/guasm_core.toml``)
+   * - B7
+     - Smaller slips: temperature terms fitted on PA only, one start time for
+       two headers, no unit test of cross_error, a reset test that passed
+       without a reading, a datasheet that named the wrong synthesis library,
+       a CI script that did not check for every tool, and stale comments.
+     - Minor
+     - The temperature terms are fitted on both headers at every
+       calibration and read voltage, each header keeps its own start time
+       (start_pa_ns, start_pb_ns), and cross_error has unit tests with a
+       known answer, a missing and a repeated line. The reset test fails a pass that gives no reading.
+       .ci/run checks for OpenROAD, the flow tree, KLayout, Magic and netgen
+       as well. The datasheet and the comments were corrected.
+     - The model bench and its tests, the reset test and its tests
+       (tests/test_reset_test.py), and .ci/run
+   * - B8
+     - A calibration source still settling when a window opens is not
+       detected (1 us time constant against 0.5 us of settle reads 1.95 V as
+       1965.1 mV).
+     - Medium
+     - Each calibration window will compare the counts of its two halves and
+       count again after another settle. Not built yet: it comes with
+       background calibration.
+     - Logic bench checks with a slow source, to come with background
+       calibration (architecture section 11.2)
+   * - M1
+     - Probes on VSS1 levels 100 mV apart cannot share one calibration
+       reference (one reads 1.95 V as 2.05 V).
+     - Serious
+     - Probes calibrate one at a time, cal_probe names the probe, and the
+       source follows that probe's VSS1. Not built yet: it comes with the
+       multi-probe map.
+     - The two- and four-probe whole-circuit runs, outside CI, to come with
+       the map (architecture section 11.3)
+   * - M2
+     - One converter holding its lanes for 16 cycles a reading cannot keep up
+       with four probes at 0.5 us windows.
+     - Serious
+     - A pipelined converter issuing a reading every 8 cycles or fewer. Not
+       built yet: it comes with the multi-probe map.
+     - map_keepup in the logic bench, to come with the map
+   * - M3
+     - A background slot that loses cal_allow part-way would still commit a
+       count 151 counts low, which passes the C_k/25 check.
+     - Serious
+     - A slot needs cal_allow high from its cal_req change to the end of its
+       window, or it is abandoned. Not built yet: it comes with background
+       calibration.
+     - A logic bench check that drops cal_allow mid-window, to come with
+       background calibration
+   * - M4
+     - A slot followed by a discarded read window leaves 17.1 us between
+       valid readings.
+     - Serious
+     - The first read window after a slot starts from a fresh sample and is
+       kept, and track_blind holds 14 us. Not built yet: it comes with
+       background calibration.
+     - track_blind (model bench), to come with background calibration
+   * - M5
+     - Two drawn probes in the whole circuit would take 23 to 27 min a corner
+       and push CI past its time.
+     - Serious
+     - The two- and four-probe whole-circuit runs are make targets outside
+       CI, and the map's rows in CI run on the model and the logic bench. Not
+       built yet: it comes with the multi-probe map.
+     - The recorded runs and the CI time, to come with the map
+   * - M6
+     - A rotation of 231 us under a die heating at 5 to 10 C/ms leaves 1 to
+       2 mV of stale-table error outside the DC budget.
+     - Minor
+     - The tracked rows carry it, and track_ramp shows it. Not built yet: it
+       comes with background calibration.
+     - track_ramp (model bench), to come with background calibration
+   * - M7
+     - Four probes calibrate in about 105 us against calibration_time's
+       30 us.
+     - Minor
+     - Every locked row runs the monitor as specified, with one probe and
+       tracking off.
+     - The locked rows as they run today. The map's own rows come with the
+       map.
+   * - M8
+     - Both headers at seven voltages at -40 and 105 C grow the model bench's
+       nominal run past 60 s of CPU.
+     - Minor
+     - The model bench's budget is 150 s of CPU for a nominal run and 30 s
+       for a sampled one. The nominal run misses it, because the six steady
+       runs of B2 hold half of its time steps, and it stands on the open list
+       with its measured time.
+     - The model bench's own CPU time (spice_cpu_s) and the times in the
+       README
