@@ -21,7 +21,8 @@ those points. The sensed range is 1.62 to 1.98 V, the clean domain 1.71 to
 -40 to 105 C.
 
 The IP holds one drawn and extracted core (headers, ring and level shifter,
-1017 um2), a Schmitt-trigger shaper, and synthesisable logic (counter,
+1056 um2), a drawn and extracted Schmitt-trigger shaper (34.8 um2), and
+synthesisable logic (counter,
 synchroniser, window, sequencer, divider and converter).
 
 2. Pins
@@ -146,8 +147,8 @@ The table gives every row of the specification and of the project, its
 limit and its worst figure over the corners that the row names. The
 figures come from the ``signoff run signoff/guasm.toml`` of section 9 unless
 the row says otherwise. The source says whether a figure comes from the
-model, from the extracted core (with the shaper and the kit cells as
-schematics) or from the logic alone.
+model, from the extracted blocks (core, shaper and kit cells, all from
+their extracted layouts) or from the logic alone.
 
 .. list-table::
    :header-rows: 1
@@ -159,32 +160,32 @@ schematics) or from the logic alone.
      - Source
    * - function_typical: 1.70 V read after calibration, 0.5 us windows
      - at most 45 mV
-     - 0.5 mV (tt)
-     - extracted core, logic in d_cosim (whole bench)
+     - 4 mV (tt)
+     - extracted blocks, logic in d_cosim (whole bench)
    * - function_corners: the same at every corner
      - at most 45 mV
-     - 3.75 mV (ff_hot)
-     - extracted core, logic in d_cosim (whole bench)
+     - 4 mV (tt); ff_hot 0.5
+     - extracted blocks, logic in d_cosim (whole bench)
    * - ring_frequency: 1.62 and 1.98 V, -40 and 105 C
      - 220 to 650 MHz
-     - 237.6 to 599.3 MHz (ss_cold, ff_hot)
-     - extracted core (ring bench)
+     - 236.3 to 595.9 MHz (ss_cold, ff_hot)
+     - extracted blocks (ring bench)
    * - dc_accuracy: 1.65, 1.70, 1.90, 1.95 V, 4 us windows, 30 samples,
        mean plus and minus 3 sigma
      - at most 8 mV
-     - 3.27 mV (ff_hot); tt 2.70, ss_cold 1.95
+     - 2.98 mV (ff_hot)
      - model fitted to each sample's extracted core (model bench)
    * - dc_accuracy_stretch: the same at tt without samples
      - at most 4 mV
-     - 1.875 mV (tt)
+     - 1.625 mV (tt)
      - model (model bench)
    * - droop: second 500 ns window after a 100 mV step with a 5 ns edge
      - at most 25 mV
-     - 5.75 mV (ff_hot); tt 3.375, ss_cold 2.75
+     - 3.125 mV (tt)
      - model (model bench)
    * - droop_stretch: second 250 ns window, tt
      - at most 25 mV
-     - 7.375 mV (tt)
+     - 4.75 mV (tt)
      - model (model bench)
    * - noise: estimate at a 4 us window
      - at most 0.5 mV rms
@@ -193,43 +194,45 @@ schematics) or from the logic alone.
    * - active_current: from VDD1, tt, 1.80 V
      - at most 150 uA
      - 108.0 uA (tt)
-     - extracted core (active bench)
+     - extracted blocks (active bench)
    * - disabled_current: from VDD1, ff, 1.98 V, 105 C
      - at most 2 uA
      - 0.0003 uA (ff_hot)
-     - extracted core (disabled bench)
+     - extracted blocks (disabled bench)
    * - startup: enable to the first full-swing shaper edge
      - at most 20 ns
-     - 3.51 ns (ss_cold)
-     - extracted core (startup bench)
+     - 3.57 ns (ss_cold)
+     - extracted blocks (startup bench)
    * - calibration_time: reset release to cal_done, 8 us windows, settle 50
      - at most 30 us
      - 26.33 us (every corner)
      - logic against the model (model bench)
-   * - model_agreement: model against fresh extracted runs at 1.62, 1.80
-       and 1.98 V
+   * - model_agreement: model against steady extracted runs at 1.62, 1.80
+       and 1.98 V through each header
      - at most 1%
-     - 0.0060% (ss_cold)
+     - 0.0018% (ff_hot)
      - model and extracted core (model bench)
    * - drift: reading shift per degree after calibration at 27 C
      - reported
-     - -0.83 mV/C (tt), +0.82 (ss_cold), -0.875 (ff_hot)
+     - -0.82 mV/C (tt), -0.74 (ss_cold), -0.90 (ff_hot)
      - model with temperature terms fitted to the extracted core
    * - logic_bench: failed checks of the self-checking bench
      - 0
-     - 0 of 23 checks
+     - 0 of 24 checks
      - logic (RTL) around the model, Icarus
    * - reset_test: outputs unknown after reset
      - 0
      - 0
      - logic (RTL), Icarus
-   * - setup_slack_slow, hold_slack_slow: ss_n40C_1v60, 5% derate
+   * - setup_slack_slow, hold_slack_slow: ss_n40C_1v60, maximum extraction,
+       5% derate
      - at least 0 ns
-     - +0.020 ns, +0.299 ns
+     - +0.128 ns, +0.069 ns
      - routed logic (flow bench)
-   * - setup_slack_fast, hold_slack_fast: ff_n40C_1v95, 5% derate
+   * - setup_slack_fast, hold_slack_fast: ff_n40C_1v76 (hold also
+       ff_n40C_1v95), minimum extraction, 5% derate
      - at least 0 ns
-     - +0.599 ns, +0.118 ns
+     - +0.444 ns, +0.059 ns
      - routed logic (flow bench)
    * - route_violations: left after detailed routing
      - 0
@@ -237,59 +240,62 @@ schematics) or from the logic alone.
      - routed logic (flow bench)
    * - powerup: VDD1 current with the clean domain at 0 V (project)
      - at most 2 uA
-     - 0.53 uA (ss_cold)
-     - extracted core (powerup bench)
+     - 0.54 uA (ss_cold)
+     - extracted blocks (powerup bench)
    * - powerup_cross: VCAL current with both rails up (project)
      - at most 0.1 uA
-     - 0.0038 uA (ff_hot)
-     - extracted core (powerup bench)
+     - 0.0037 uA (ff_hot)
+     - extracted blocks (powerup bench)
    * - powerup_headers_off: largest Vsg of PA and PB (project)
      - at most 0.3 V
-     - 0.072 V (ss_cold)
-     - extracted core (powerup bench)
+     - 0.074 V (ss_cold)
+     - extracted blocks (powerup bench)
    * - ring_dfdv: ring df/dV (project)
      - at least 300 MHz/V
-     - 334.7 MHz/V (ss_cold, 105 C, 1.98 V)
-     - extracted core (ring bench)
+     - 333.1 MHz/V (ss_cold, 105 C, 1.98 V)
+     - extracted blocks (ring bench)
    * - vss1_shift: VSS1 at 0 against 100 mV, as a reading shift (project)
      - at most 0.95 mV
-     - 0.0036 mV (tt, 105 C, 1.98 V)
-     - extracted core (ring bench)
+     - 0.0025 mV (tt, 105 C, 1.98 V)
+     - extracted blocks (ring bench)
    * - header_offset: PA against PB on one core, 30 samples, 3 sigma
        (project)
      - -0.7 to 0.7 mV
-     - -0.059 to 0.065 mV (ff_hot)
-     - extracted core (header offset bench)
+     - -0.058 to 0.056 mV (ff_hot)
+     - extracted blocks (header offset bench)
    * - dc_nominal: the DC figure at tt without samples (project)
      - at most 8 mV
-     - 1.875 mV (tt)
+     - 1.625 mV (tt)
      - model (model bench)
    * - model_shape: model against held-out extracted runs, both headers
        (project)
      - at most 0.02%
-     - 0.0060% (ss_cold)
-     - model and extracted core (model bench)
+     - 0.0033% (ss_cold)
+     - model and extracted blocks (model bench)
    * - vss1_cross: calibrated at one VSS1, read at the other (project)
      - at most 8 mV
-     - 2.625 mV (ff_hot)
+     - 2.5 mV (ff_hot)
      - model (model bench)
    * - header_offset_model: fitted PA to PB offset at 1.80 V (project)
      - -0.7 to 0.7 mV
-     - -0.010 mV (tt)
+     - -0.013 mV (tt)
      - model (model bench)
    * - gray_skew: Gray bus skew at the first synchroniser flops (project)
      - at most 0.2 ns
-     - 0.074 ns (slow library)
+     - 0.272 ns (slow library), missed, on the open list
      - routed logic (flow bench)
 
 Two figures are printed beside these rows without a limit: the held
 stage's input-referred noise from 1 kHz to 250 kHz (noise_slow, 0.062 mV
 rms at tt and 0.063 at ss_cold, schematic held stage) and the header offset
-without mismatch (header_offset_nominal, -0.0003 to 0.0002 mV over the
-corners, extracted core). signoff labels every row that simulates
-transistors "met on the schematic", because the shaper and the kit cells
-around the core are not drawn, although the core in them is the extracted
-one.
+without mismatch (header_offset_nominal, --0.0010 to -0.0002 mV over the
+corners, extracted blocks). signoff labels every row that simulates
+transistors "configured", its word in a configuration of kind models for a
+run on no schematic, because every block and kit cell of those runs comes
+from its extracted layout. The drawn shaper's own row, shaper_duty (40 to
+60% at 650 MHz), holds at every corner on the extracted shaper (49.07% tt,
+49.24% ss_cold, 48.79% ff_hot, ``make shaper-duty``), which stands in
+because ``signoff run`` refuses that row (section 9).
 
 4.2 Corners
 -----------
@@ -326,7 +332,8 @@ extracted core at the crossings of the specification's ranges: slow and
 cold with the clean domain high, fast and hot with the ring at 1.62 V, VSS1
 at 0 and 100 mV at both extremes, VCAL and VDD1 apart on the header bench,
 and each passive corner against the opposite transistor corner. No block
-stops working and no figure misses its limit there. The ring spans 237.6 to
+stops working and no figure misses its limit there (runs before the ring
+node trim, with the drawn shaper's cases run again after it). The ring spans 237.6 to
 532.5 MHz over the crossings, the smallest df/dV is 385 MHz/V, the duty
 cycle at ring_clk stays between 47.1 and 49.3%, and the off header
 conducting backwards at ff, 105 C shifts a calibration count by 0.08 mV
@@ -358,7 +365,7 @@ to the extracted core at each corner, nominal, no mismatch).
 Accuracy holds at the calibration temperature. The drift is the reading's
 shift per degree after calibration at 27 C, over -40 to 105 C, from the
 model with temperature terms fitted to extracted runs at the three
-temperatures. It is -0.83 mV/C at tt, +0.82 mV/C at ss_cold and -0.875 mV/C at ff_hot
+temperatures on both headers. It is -0.82 mV/C at tt, -0.74 mV/C at ss_cold and -0.90 mV/C at ff_hot
 (drift row, model bench), so 10 C of change after calibration moves a
 reading by about 8 mV. A system that needs the specification's 8 mV
 over temperature must recalibrate when the die temperature moves by more
@@ -454,48 +461,68 @@ them (guasm_afe).
 8. Logic
 ========
 
-The logic is checked by a self-checking bench around the model (23 checks),
+The logic is checked by a self-checking bench around the model (24 checks),
 by an Icarus reset test that counts unknown outputs after reset with both
-clocks running, and by the kit's stock OpenROAD flow (sky130hd).
-The flow (flow/run_flow.py) synthesises the logic with the slow and the
-fast library loaded, places it at 25% utilisation, builds the clock trees,
-repairs timing after the tree and routes it. The routed design is then timed
-in each library alone with its parasitics. clk is constrained at 100 MHz,
-ring_clk at 2.101 ns in the slow library (the ring's ss maximum of 432.6 MHz
-plus 10%) and 1.538 ns in the fast one (650 MHz), with the shaper's worst
-high time of 47.1% in its waveform, and a 5% derate on cells and nets. The
-Gray crossing carries a maximum delay of one ring_clk period and a minimum
-of 0, and its bus skew is the gray_skew row. The logic holds 8,946 cells
-(982 flops) of 64,473 um2, taps included, in a die of 211,149 um2 (flow
-bench of the CI run; ORFS metrics of the same run for the cell and die
-counts). The worst setup path at the slow library is the ring counter's
-nibble flag (+0.020 ns).
+clocks running and requires a reading in every pass, and by the kit's stock
+OpenROAD flow (sky130hd). The flow (flow/run_flow.py) synthesises the logic
+with the kit's typical library (tt_025C_1v80). It then places the logic at
+25% utilisation with the slow and fast libraries loaded, places the ring_clk
+pin beside the ring counter, builds the clock trees, repairs setup to
+0.12 ns and routes. The routed design is timed in each library alone, on
+parasitics extracted with the kit's maximum rules for the slow library
+(ss_n40C_1v60) and its minimum rules for the fast ones. The fast corner is
+timed at ff_n40C_1v76, which lies inside the clean domain's 1.71 to 1.89 V.
+Hold is also checked at ff_n40C_1v95, because no kit library lies between
+the two and it bounds a fast die at 1.89 V.
+
+clk is constrained at 100 MHz, and ring_clk at 2.101 ns in the slow library
+(the ring's ss maximum of 432.6 MHz plus 10%) and 1.538 ns in the fast ones
+(650 MHz). Both ends of the shaper's 40 to 60% duty window are in the
+ring_clk waveforms, so both pulse widths are checked, and a 5% derate
+applies to cells and nets. The Gray nets carry no buffers and a maximum
+delay of 1.5 ns, setup included. Their bus skew by the full measure (latest
+late arrival less earliest early arrival over every bit and both edges) is
+0.274 ns at the slow library, above the gray_skew row's 0.2 ns, and the row
+stands open (section 9). At about 0.4 mV of reading this is 0.1 mV more
+than the DC budget's skew term. The worst slow setup figure is the low pulse
+width at 60% duty (+0.128 ns in the CI run), and the ring counter's nibble
+flags, built one gate deep from registered pair flags, hold about +0.26 ns
+(flow bench of the design runs, 2026-12-24).
 
 9. Sign-off and open items
 ==========================
 
 The figures of this datasheet come, unless a section names another run,
 from ``.ci/run`` on a clean clone with an empty HOME (2026-12-24, 8 cores,
-25 minutes). It ran the project's tests and ``signoff run`` on both
-configurations. ``signoff run signoff/guasm.toml`` ended in SIGNOFF PASS:
-all 29 rows of the specification and of the project met, and the three
-planted faults (ring load unit, header width, Gray decode) each caught by
-the row it aims at. ``signoff run signoff/guasm_core.toml`` ended in
-SIGNOFF PASS: DRC, LVS and extraction of the drawn core, its two rows and
-its planted contact-spacing fault.
+49.9 minutes). It ran the project's tests, ``signoff run`` on the three
+configurations and ``make shaper-duty``. ``signoff run signoff/guasm.toml``
+ended in SIGNOFF OPEN: 28 of its 29 rows met, gray_skew missed and on the
+open list, and the three planted faults (ring load unit, header width, Gray
+decode) each caught by the row it aims at. ``signoff run
+signoff/guasm_core.toml`` ended in SIGNOFF PASS: DRC, LVS and extraction of
+the drawn core, its row and its planted contact-spacing fault.
+``signoff run signoff/guasm_shaper.toml`` ended in SIGNOFF OPEN: DRC, LVS and
+extraction of the drawn shaper pass, and shaper_duty is refused before any
+run, because its bench never uses the sensed supply and the locked row
+carries no reason to say so. The per-corner runs of ``make shaper-duty``
+stand in for it.
 
-No item stands open: the open list (signoff/pending) holds no row. The
-following are not checked, and are stated here so that a user does not read
-them as checked.
+The open list (signoff/pending) holds the Gray bus skew (0.272 ns against
+0.2 ns after three recorded attempts), the model bench's nominal CPU time
+(about 250 to 300 s against a 150 s budget), the CI job's time on 2 cores,
+and the shaper row that signoff refuses. The following are not checked, and
+are stated here so that a user does not read them as checked.
 
-- The shaper and the kit cells around the core are simulated as schematics;
-  only the core is drawn and extracted.
 - The logic's routed layout is checked by the flow's own detailed router
-  (route_violations) and timed in two libraries, but it is not put through
-  a DRC or LVS run of its own, and no layout joins the logic to the core.
+  (route_violations) and timed in three libraries, but it is not put through
+  a DRC or LVS run of its own, and no layout joins the logic, the core and
+  the shaper.
 - Noise is an estimate from .noise of one held stage (section 5.3); ngspice
   has no periodic noise analysis.
 - The drift figure assumes that the calibration source holds its levels
   over temperature.
-- The CI job was timed on 8 cores only. Its CPU time suggests about 70
-  to 80 minutes on 2 cores, which was not measured.
+- The reading error and frequency plots of sections 5 and 6 come from an
+  earlier ``make sweep`` run, before the model's temperature terms were
+  fitted on both headers and its tolerance tightened, and were not redrawn.
+- The CI job was timed on 8 cores only. Its CPU time puts it above CI's
+  120 minutes on 2 cores.

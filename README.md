@@ -27,63 +27,76 @@ Solid-State Circuits, vol. 42, no. 4, April 2007.
 ## 1. Results
 
 The table below is the specification table of the `signoff run
-signoff/guasm.toml` made by `.ci/run` on a clean clone (SIGNOFF PASS,
-2026-12-24, 8 cores). The core (headers, ring and level shifter) is
-simulated from its extracted layout, with Magic's capacitance-only
-extraction. The shaper and the kit cells around it are schematics, with
-junction areas and estimated wire loads. The whole-circuit rows run the
-logic in d_cosim through Verilator. The model rows come from the model
-bench, which fits a real-number SystemVerilog model to the extracted core's
-own runs at the corner (and at each mismatch sample) and runs the logic
-against it in Icarus. Because the shaper and the kit cells are not drawn,
-signoff's own table labels the transistor and model rows as schematic runs,
-although the core in them is the extracted one.
+signoff/guasm.toml` made by `.ci/run` on a clean clone (SIGNOFF OPEN with
+gray_skew the one open row, 2026-12-24, 8 cores). The core (headers, ring and level shifter), the shaper
+and the kit cells of the benches (the control buffers and the counter's
+clock buffer) are all simulated from their extracted layouts, with Magic's
+capacitance-only extraction. The one estimated load left is 1.5 fF on the
+wire that joins the core to the shaper (guasm_afe), because no layout joins
+them. The whole-circuit rows run the logic in d_cosim through Verilator.
+The model rows come from the model bench, which fits a real-number
+SystemVerilog model to the extracted blocks' own runs at the corner (and at
+each mismatch sample) and runs the logic against it in Icarus. In this
+configuration of kind models signoff labels a row that runs on no
+schematic "configured" rather than "extracted", and no row of the table
+runs on a schematic.
 
 | Row | Limit | Worst | Where | Source |
 | --- | --- | --- | --- | --- |
-| function_typical: 1.70 V read after calibration, 0.5 us windows | at most 45 mV | 0.5 mV | tt | extracted core and logic |
-| function_corners: the same at every corner | at most 45 mV | 3.75 mV | ff_hot | extracted core and logic |
-| ring_frequency: 1.62 and 1.98 V, -40 and 105 C | 220 to 650 MHz | 237.6 to 599.3 MHz | ss_cold, ff_hot | extracted core |
-| dc_accuracy: 1.65 to 1.95 V, 4 us windows, 30 samples, 3 sigma | at most 8 mV | 3.27 mV | ff_hot | model of each sample's extracted core |
-| dc_accuracy_stretch: the same at tt without samples | at most 4 mV | 1.875 mV | tt | model |
-| droop: second 500 ns window after a 100 mV step | at most 25 mV | 5.75 mV | ff_hot | model |
-| droop_stretch: second 250 ns window | at most 25 mV | 7.375 mV | tt | model |
+| function_typical: 1.70 V read after calibration, 0.5 us windows | at most 45 mV | 4 mV | tt | extracted blocks and logic |
+| function_corners: the same at every corner | at most 45 mV | 4 mV | tt (ff_hot 0.5) | extracted blocks and logic |
+| ring_frequency: 1.62 and 1.98 V, -40 and 105 C | 220 to 650 MHz | 236.3 to 595.9 MHz | ss_cold, ff_hot | extracted blocks |
+| dc_accuracy: 1.65 to 1.95 V, 4 us windows, 30 samples, 3 sigma | at most 8 mV | 2.98 mV | ff_hot | model of each sample's extracted core |
+| dc_accuracy_stretch: the same at tt without samples | at most 4 mV | 1.625 mV | tt | model |
+| droop: second 500 ns window after a 100 mV step | at most 25 mV | 3.125 mV | tt | model |
+| droop_stretch: second 250 ns window | at most 25 mV | 4.75 mV | tt | model |
 | noise: estimate from .noise at a 4 us window | at most 0.5 mV rms | 0.030 mV rms | tt | extracted ring, schematic held stage |
-| active_current: from VDD1, tt, 1.80 V | at most 150 uA | 108.0 uA | tt | extracted core |
-| disabled_current: from VDD1, ff, 1.98 V, 105 C | at most 2 uA | 0.0003 uA | ff_hot | extracted core |
-| startup: enable to first full-swing shaper edge | at most 20 ns | 3.51 ns | ss_cold | extracted core |
+| active_current: from VDD1, tt, 1.80 V | at most 150 uA | 108.0 uA | tt | extracted blocks |
+| disabled_current: from VDD1, ff, 1.98 V, 105 C | at most 2 uA | 0.0003 uA | ff_hot | extracted blocks |
+| startup: enable to first full-swing shaper edge | at most 20 ns | 3.57 ns | ss_cold | extracted blocks |
 | calibration_time: 8 us windows, settle 50 | at most 30 us | 26.33 us | every corner | logic against the model |
-| model_agreement: fresh extracted runs at 1.62, 1.80, 1.98 V | at most 1% | 0.0060% | ss_cold | model and extracted core |
-| drift: reading shift per degree after calibration at 27 C | reported | -0.875 to +0.82 mV/C | ff_hot, ss_cold (tt -0.83) | model |
-| logic_bench: failed checks of 23 | 0 | 0 | | logic around the model |
+| model_agreement: steady extracted runs at 1.62, 1.80, 1.98 V, both headers | at most 1% | 0.0018% | ff_hot | model and extracted blocks |
+| drift: reading shift per degree after calibration at 27 C | reported | -0.90 to -0.74 mV/C | ff_hot, ss_cold (tt -0.82) | model |
+| logic_bench: failed checks of 24 | 0 | 0 | | logic around the model |
 | reset_test: outputs unknown after reset | 0 | 0 | | logic |
-| setup_slack_slow, hold_slack_slow | at least 0 ns | +0.020, +0.299 ns | ss_n40C_1v60 | routed logic |
-| setup_slack_fast, hold_slack_fast | at least 0 ns | +0.599, +0.118 ns | ff_n40C_1v95 | routed logic |
+| setup_slack_slow, hold_slack_slow | at least 0 ns | +0.128, +0.069 ns | ss_n40C_1v60, maximum extraction | routed logic |
+| setup_slack_fast, hold_slack_fast | at least 0 ns | +0.444, +0.059 ns | ff_n40C_1v76 (hold ff_n40C_1v95), minimum extraction | routed logic |
 | route_violations | 0 | 0 | | routed logic |
-| powerup: VDD1 current with the clean domain at 0 V | at most 2 uA | 0.53 uA | ss_cold | extracted core |
-| powerup_cross: VCAL current with both rails up | at most 0.1 uA | 0.0038 uA | ff_hot | extracted core |
-| powerup_headers_off: largest Vsg of PA and PB | at most 0.3 V | 0.072 V | ss_cold | extracted core |
-| ring_dfdv: df/dV of the ring | at least 300 MHz/V | 334.7 MHz/V | ss_cold, 105 C, 1.98 V | extracted core |
-| vss1_shift: VSS1 at 0 against 100 mV, as a reading shift | at most 0.95 mV | 0.0036 mV | tt, 105 C, 1.98 V | extracted core |
-| header_offset: PA against PB on one core, 30 samples, 3 sigma | -0.7 to 0.7 mV | -0.059 to 0.065 mV | ff_hot | extracted core |
-| dc_nominal: the DC figure at tt without samples | at most 8 mV | 1.875 mV | tt | model |
-| model_shape: held-out extracted runs, both headers | at most 0.02% | 0.0060% | ss_cold | model and extracted core |
-| vss1_cross: calibrated at one VSS1, read at the other | at most 8 mV | 2.625 mV | ff_hot | model |
-| header_offset_model: fitted PA to PB offset | -0.7 to 0.7 mV | -0.010 mV | tt | model |
-| gray_skew: Gray bus skew at the first synchroniser flops | at most 0.2 ns | 0.074 ns | slow library | routed logic |
+| powerup: VDD1 current with the clean domain at 0 V | at most 2 uA | 0.54 uA | ss_cold | extracted blocks |
+| powerup_cross: VCAL current with both rails up | at most 0.1 uA | 0.0037 uA | ff_hot | extracted blocks |
+| powerup_headers_off: largest Vsg of PA and PB | at most 0.3 V | 0.074 V | ss_cold | extracted blocks |
+| ring_dfdv: df/dV of the ring | at least 300 MHz/V | 333.1 MHz/V | ss_cold, 105 C, 1.98 V | extracted blocks |
+| vss1_shift: VSS1 at 0 against 100 mV, as a reading shift | at most 0.95 mV | 0.0025 mV | tt, 105 C, 1.98 V | extracted blocks |
+| header_offset: PA against PB on one core, 30 samples, 3 sigma | -0.7 to 0.7 mV | -0.058 to 0.056 mV | ff_hot | extracted blocks |
+| dc_nominal: the DC figure at tt without samples | at most 8 mV | 1.625 mV | tt | model |
+| model_shape: held-out points of the stepped runs, both headers | at most 0.02% | 0.0033% | ss_cold | model and extracted blocks |
+| vss1_cross: calibrated at one VSS1, read at the other | at most 8 mV | 2.5 mV | ff_hot | model |
+| header_offset_model: fitted PA to PB offset | -0.7 to 0.7 mV | -0.013 mV | tt | model |
+| gray_skew: latest late less earliest early arrival, every Gray bit, both edges | at most 0.2 ns | 0.272 ns, missed (open) | slow library | routed logic |
+
+gray_skew is the one row missed, and it stands on the open list with three
+recorded attempts (doc/failures.rst, section 17). The drawn shaper's row,
+shaper_duty (40 to 60%), is refused by `signoff run` because its bench never
+uses the sensed supply, which the shaper does not see, and the locked row
+carries no reason to say so. `make shaper-duty`, part of `make test`, runs
+each corner alone on the extracted shaper instead: 49.07% (tt), 49.24%
+(ss_cold) and 48.79% (ff_hot). `signoff run signoff/guasm_shaper.toml`
+otherwise passes DRC in the kit's KLayout deck and Magic's full rules, LVS
+(10 devices, 4 ports) and extraction, and ends SIGNOFF OPEN on that row.
 
 The planted faults (ring load unit, header width, Gray decode and the
 core's contact spacing) are each caught by the check they aim at, in the
 same CI run.
 
-The ring centre at tt, 1.80 V, 27 C is 391.6 MHz (active bench), with
-margins of 8.0% to 220 MHz and 7.8% to 650 MHz at the extremes.
+The ring spans 236.3 to 595.9 MHz at the extremes, margins of 7.4% to
+220 MHz and 9.1% to 650 MHz.
 
 Figures printed beside these rows, gating nothing, are listed below.
 
 | Figure | Value | Where | Source |
 | --- | --- | --- | --- |
-| header_offset_nominal: offset without mismatch | -0.0003 to 0.0002 mV | every corner | extracted core |
+| header_offset_nominal: offset without mismatch | -0.0010 to -0.0002 mV | every corner | extracted blocks |
+| model_temperature_shape: held-out points at the corner's other temperatures | 0.0078 to 0.0168% | every corner | model and extracted blocks |
 | noise_slow: held stage's input-referred noise, 1 kHz to 250 kHz | 0.062 mV rms (tt), 0.063 (ss_cold) | tt, ss_cold | schematic held stage |
 
 The noise row follows the specification's method. The held stage's output
@@ -102,13 +115,18 @@ edge rates and df/dV come from the extracted ring.
 
 The drawn core passes `signoff run signoff/guasm_core.toml` (SIGNOFF PASS):
 zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS
-match of 87 devices and 9 ports in netgen, and core_frequency from 237.6 to
-599.3 MHz at the level shifter output on the extracted netlist. Its area
-(guasm_core.area_um2) is 1017 um2, and its extracted wiring 151 fF. The
+match in netgen, and core_frequency from 236.3 to 595.9 MHz at the level
+shifter output on the extracted netlist. Its area (guasm_core.area_um2) is
+1056 um2, and its extracted wiring 156 fF. The five ring nodes carry 3.03 to
+3.12 fF each (3.1% spread), and p-tap rows tie the substrate along the tub
+and under and over the header arrays. The drawn shaper measures 34.8 um2
+with 6.6 fF of wiring. The
 crossing corners of the specification were run once on the extracted core,
 and doc/crossings.rst records them.
 
 ![Drawn core](doc/guasm_core_layout.png)
+
+![Drawn shaper](doc/guasm_shaper_layout.png)
 
 The picture is made by `make plot`. PA and PB sit in the middle, mirrored
 about the core's axis with a dummy finger at each end, below their
@@ -139,10 +157,10 @@ Icarus, Yosys, Magic, netgen, KLayout, signoff and the SKY130 kit under
 
 | Command | What it does |
 | --- | --- |
-| `make sim` | Builds the d_cosim library of the logic and the core's GDS, and runs the whole circuit at tt on the extracted core, printing the calibrated reading (reading_mv) and its error (read_error_mv) |
-| `make test` | Installs numpy, pytest and gdstk, runs the project's tests, then `signoff run` on each configuration in signoff/ |
+| `make sim` | Builds the d_cosim library of the logic and the GDS of the core and the shaper, and runs the whole circuit at tt on the extracted blocks, printing the calibrated reading (reading_mv) and its error (read_error_mv) |
+| `make test` | Installs numpy, pytest and gdstk, runs the project's tests, then `signoff run` on each configuration in signoff/ and `make shaper-duty` |
 
-`make sim CORNER=ff_hot` runs another corner, `make gds` draws the core into
+`make sim CORNER=ff_hot` runs another corner, `make gds` draws the core and the shaper into
 build/gds, `make plot` redraws its picture, `make crossings` runs the short
 benches at the crossing corners (outside CI), `make tables` regenerates the
 sizing tables, and `bash .ci/run` is the CI job. Outside CI, `make sweep`
@@ -154,29 +172,44 @@ SKY130) describes the IP for its user.
 ## 5. Run times
 
 The times below were measured on this machine (8 cores, one thread for each
-ngspice run) in the CI run of section 1, on a clean clone with an empty HOME.
-Bench times are wall times of one run while the other benches shared the
-cores.
+ngspice run) in the CI run of section 1, on a clean clone with an empty HOME,
+on 2026-12-24. Bench times are wall times of one run while the other benches
+shared the cores.
 
 | Run | Time |
 | --- | --- |
-| Whole circuit on the extracted core, tt (6 us transient) | 11.9 min |
-| Whole circuit on the extracted core, ss_cold | 10.4 min |
-| Whole circuit on the extracted core, ff_hot | 12.6 min |
-| Model bench, nominal run (fit grid, held-out, VSS1 and temperature points) | 53 to 57 s; ngspice CPU 49 s (tt), 46 s (ss_cold), 46 s (ff_hot) |
-| Model bench, one mismatch sample | ngspice CPU 11 to 18 s |
-| Header offset bench, one sample at ff_hot | about 21 s |
-| Flow bench (OpenROAD flow on 3 threads, then two timing runs) | 7.4 min |
-| `signoff run signoff/guasm.toml`, spec check | 16.4 min |
-| `signoff run signoff/guasm.toml`, the three planted faults | 7.2 min |
-| `signoff run signoff/guasm_core.toml`, whole | under 1 min |
-| Whole `.ci/run` | 25.2 min (7,660 s of user CPU) |
+| Whole circuit, every block extracted, tt (4.6 us transient) | 18.1 min |
+| Whole circuit, ss_cold | 16.5 min |
+| Whole circuit, ff_hot | 18.7 min |
+| Model bench, nominal run (fit grid, held-out, VSS1 and temperature points, six steady runs) | ngspice CPU 252 s (tt), 286 s (ss_cold), 230 s (ff_hot) |
+| Model bench, one mismatch sample | ngspice CPU 19 to 31 s |
+| Flow bench (OpenROAD flow on 3 threads, then three timing runs) | 12 min |
+| `signoff run signoff/guasm.toml`, spec check | 30.8 min |
+| `signoff run signoff/guasm.toml`, the three planted faults | 16.3 min |
+| `signoff run signoff/guasm_core.toml` and `guasm_shaper.toml`, whole | under 2 min each |
+| Whole `.ci/run` | 49.9 min (254 min of user CPU) |
 
-Run alone on an idle machine, one model nominal run took 48 s of ngspice
-CPU at tt, 54 s at ss_cold and 55 s at ff_hot (signoff sim, one corner at a
-time). The job was not timed on 2 cores. Its 7,660 s of CPU make at least
-64 minutes there, and the three whole-circuit runs, 11 to 13 minutes each,
-leave little idle time, so the job should take about 70 to 80 minutes.
+This machine runs one thread about twice as slowly as the one that timed
+the earlier CI runs. The whole circuit of the earlier design (core alone
+extracted, 6 us transient, at the commit of the last green run) took
+23.4 min at tt here, run alone on 2026-12-24, against 11.9 min recorded
+there. With every block extracted the same 6 us run took 16.4 min at tt
+and 18.0 min at ff_hot here, beside other runs, so the extracted shaper and kit cells did not
+slow it. The transient now ends 0.16 us after the first reading (4.6 us in
+all, reset and enable moved 100 and 150 ns earlier), which cut a run alone
+to 15.1 min (tt) and 15.9 min (ff_hot). That is still above the 12 minutes
+a corner of the architecture (section 7) on this machine, and within it
+scaled to the earlier one.
+
+The model bench's nominal run misses its 150 s CPU budget (252 to 286 s
+here, 298 s at tt run beside the design work). The six steady runs of 16
+periods that judge model_agreement hold about half of its time steps. It
+stands on the open list. A mismatch sample stays near its 30 s budget
+(19 to 31 s here, on the loaded machine).
+
+The job was not timed on 2 cores. Its 254 minutes of CPU make at least 127
+minutes there, over CI's 120-minute limit, so a 2-core machine cannot run
+it as it stands.
 
 ## 6. Repository
 
@@ -184,12 +217,12 @@ leave little idle time, so the job should take about 70 to 80 minutes.
 | --- | --- |
 | spice/ | One analog block a file |
 | rtl/ | The logic and its d_cosim wrapper |
-| layout/ | gdstk script of the drawn core and its picture script |
+| layout/ | gdstk scripts of the drawn core and shaper, and their picture script |
 | benches/ | ngspice testbenches, the noise post script and the crossing configuration |
 | model/ | Real-number SystemVerilog model of the analog top, its numpy fit, the model bench and the sweep script |
 | flow/ | The stock OpenROAD flow's settings, constraints and timing script for the logic, and the flow bench |
 | tb/ | Self-checking logic bench around the model, Icarus reset test, and the RTL testbench with a behavioural ring |
 | sizing/ | gm/ID and delay tables made in ngspice, with their generator |
-| signoff/ | Configurations of the monitor and the drawn core, the locked limits copies and the open list |
+| signoff/ | Configurations of the monitor, the drawn core and the drawn shaper, the locked limits copies and the open list |
 | tests/ | pytest for the project's own measurement code, its cases, and the planted faults |
 | doc/ | Datasheet, design review, crossing runs, failure notes, the sweep's CSV files and the plots with their script |
