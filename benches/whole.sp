@@ -88,11 +88,15 @@ breading reading_level 0 v = (v(ra0)*1 + v(ra1)*2 + v(ra2)*4 + v(ra3)*8 + v(ra4)
 .model low        d_pulldown(load=1f)
 .model logic      d_cosim simulation="$ROOT/build/cosim/guasm_cosim.so"
 
+.options reltol=2e-3
+
 .control
 * The run stops 0.16 us after the first reading, because every extra
-* microsecond costs about three minutes a corner.
+* microsecond costs about two minutes a corner. Steps up to 25 ps at twice
+* the default relative tolerance give the read counts of a 10 ps run at the
+* default at every corner, in just over half its time.
 save v(valid) v(cal_error) v(reading_level) v(count_level) v(vcal) v(vss1) v(req0) v(req1)
-tran 10p 4.6u
+tran 10p 4.6u 0 25p
 
 * First reading after calibration
 meas tran t_first  when v(valid)=0.5 rise=1

@@ -516,3 +516,32 @@ layout script's 0.46 um assertion, so the planted fault's build stopped. The
 growth is now 0.20 um. The first top p-tap row failed DRC (psdm.1 against the
 axis tap's implant, m4.2 where the stack met the vss rail), and was moved up
 by 0.36 um with the vss risers run up to it.
+
+20. Whole-circuit run stopped by its time-out on a slower machine
+=================================================================
+
+The project's CI run of the commit after section 19 ended in SIGNOFF FAIL
+for ``signoff/guasm.toml`` after 86 minutes, with the spec check failing and
+no row on the open list to account for it. The run on this machine had
+ended in SIGNOFF OPEN in 49.9 minutes, so that machine ran the job about
+1.7 times as slowly. Only the end of its output was kept, and it does not
+name the row.
+
+*Cause.* The likely cause is the whole-circuit run's time-out. It took
+16.5 to 18.7 minutes a corner here beside the other benches, against the
+bench's 30-minute time-out. At 1.7 times that it passes 30 minutes, and a
+run stopped by its time-out fails both function rows. No other bench came within a factor of 1.6 of its
+time-out. The transient was held to 10 ps steps by ngspice's default maximum
+step (the print step). Over the first 0.8 us a 25 ps and a 50 ps limit took
+the same time, so past 25 ps the error control sets the step.
+
+*Fix.* The whole-circuit run now allows steps up to 25 ps and runs at twice
+ngspice's default relative tolerance (2e-3). At every corner it gives the
+same read count as the 10 ps run at the default (170 at tt, 140 at ss_cold,
+201 at ff_hot) and readings within 0.5 mV of it. A run at tt beside two
+others took 8.5 minutes, against 15.1 for the 10 ps run alone. The 25 ps
+limit alone gave the same counts in 13 minutes at tt. The ring bench's 5 ps
+limit was raised to 10 ps, which moves its frequencies by under 0.03% and
+nearly halves its runs and the ring load fault's reruns. A
+try with 20 ps steps stopped at 125 ns with a time step too small at the
+sensed supply's source, as the ring started, and was dropped.
