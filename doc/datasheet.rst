@@ -164,11 +164,11 @@ their extracted layouts) or from the logic alone.
      - extracted blocks, logic in d_cosim (whole bench)
    * - function_corners: the same at every corner
      - at most 45 mV
-     - 4 mV (tt); ff_hot 0.5
+     - 4 mV (tt); ss_cold 0.875, ff_hot 1.0
      - extracted blocks, logic in d_cosim (whole bench)
    * - ring_frequency: 1.62 and 1.98 V, -40 and 105 C
      - 220 to 650 MHz
-     - 236.3 to 595.9 MHz (ss_cold, ff_hot)
+     - 236.3 to 595.8 MHz (ss_cold, ff_hot)
      - extracted blocks (ring bench)
    * - dc_accuracy: 1.65, 1.70, 1.90, 1.95 V, 4 us windows, 30 samples,
        mean plus and minus 3 sigma
@@ -256,7 +256,7 @@ their extracted layouts) or from the logic alone.
      - extracted blocks (ring bench)
    * - vss1_shift: VSS1 at 0 against 100 mV, as a reading shift (project)
      - at most 0.95 mV
-     - 0.0025 mV (tt, 105 C, 1.98 V)
+     - 0.0044 mV (ss_cold, -40 C, 1.98 V)
      - extracted blocks (ring bench)
    * - header_offset: PA against PB on one core, 30 samples, 3 sigma
        (project)

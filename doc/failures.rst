@@ -545,3 +545,14 @@ limit was raised to 10 ps, which moves its frequencies by under 0.03% and
 nearly halves its runs and the ring load fault's reruns. A
 try with 20 ps steps stopped at 125 ns with a time step too small at the
 sensed supply's source, as the ring started, and was dropped.
+
+The CI run with these changes (8 cores here) took the whole circuit 10.2 to
+13.4 minutes a corner, but the flow 21 minutes against 12 before, because it
+now started while the header offset and mismatch runs held the cores, and
+the model bench's nominal runs about 8 minutes against their 20-minute
+time-out. At 1.7 times the flow would pass its 30-minute time-out. Each
+time-out is now about three times the longest run seen in CI here: 40
+minutes for the whole circuit, 30 for the model bench and 60 for the flow
+bench (50 for the flow inside it). A time-out guards against a hung run
+and holds no figure of the specification. The run times stand against the
+architecture's budgets on the open list.

@@ -42,8 +42,9 @@ LIBRARIES = {
 }
 CORNERS = {"slow": ("slow",), "fast": ("fast", "fast_high")}
 GRAY_BITS = 16
-# The flow takes about 8 minutes on 3 threads; twice that ends it.
-FLOW_TIMEOUT_S = 1800
+# The flow took 12 to 21 minutes on 3 threads in CI runs on 8 cores, the
+# longer while the mismatch runs shared the cores.
+FLOW_TIMEOUT_S = 3000
 TIMING_TIMEOUT_S = 300
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

@@ -44,8 +44,8 @@ runs on a schematic.
 | Row | Limit | Worst | Where | Source |
 | --- | --- | --- | --- | --- |
 | function_typical: 1.70 V read after calibration, 0.5 us windows | at most 45 mV | 4 mV | tt | extracted blocks and logic |
-| function_corners: the same at every corner | at most 45 mV | 4 mV | tt (ff_hot 0.5) | extracted blocks and logic |
-| ring_frequency: 1.62 and 1.98 V, -40 and 105 C | 220 to 650 MHz | 236.3 to 595.9 MHz | ss_cold, ff_hot | extracted blocks |
+| function_corners: the same at every corner | at most 45 mV | 4 mV | tt (ss_cold 0.875, ff_hot 1.0) | extracted blocks and logic |
+| ring_frequency: 1.62 and 1.98 V, -40 and 105 C | 220 to 650 MHz | 236.3 to 595.8 MHz | ss_cold, ff_hot | extracted blocks |
 | dc_accuracy: 1.65 to 1.95 V, 4 us windows, 30 samples, 3 sigma | at most 8 mV | 2.98 mV | ff_hot | model of each sample's extracted core |
 | dc_accuracy_stretch: the same at tt without samples | at most 4 mV | 1.625 mV | tt | model |
 | droop: second 500 ns window after a 100 mV step | at most 25 mV | 3.125 mV | tt | model |
@@ -66,7 +66,7 @@ runs on a schematic.
 | powerup_cross: VCAL current with both rails up | at most 0.1 uA | 0.0037 uA | ff_hot | extracted blocks |
 | powerup_headers_off: largest Vsg of PA and PB | at most 0.3 V | 0.074 V | ss_cold | extracted blocks |
 | ring_dfdv: df/dV of the ring | at least 300 MHz/V | 333.1 MHz/V | ss_cold, 105 C, 1.98 V | extracted blocks |
-| vss1_shift: VSS1 at 0 against 100 mV, as a reading shift | at most 0.95 mV | 0.0025 mV | tt, 105 C, 1.98 V | extracted blocks |
+| vss1_shift: VSS1 at 0 against 100 mV, as a reading shift | at most 0.95 mV | 0.0044 mV | ss_cold, -40 C, 1.98 V | extracted blocks |
 | header_offset: PA against PB on one core, 30 samples, 3 sigma | -0.7 to 0.7 mV | -0.058 to 0.056 mV | ff_hot | extracted blocks |
 | dc_nominal: the DC figure at tt without samples | at most 8 mV | 1.625 mV | tt | model |
 | model_shape: held-out points of the stepped runs, both headers | at most 0.02% | 0.0033% | ss_cold | model and extracted blocks |
@@ -88,7 +88,7 @@ The planted faults (ring load unit, header width, Gray decode and the
 core's contact spacing) are each caught by the check they aim at, in the
 same CI run.
 
-The ring spans 236.3 to 595.9 MHz at the extremes, margins of 7.4% to
+The ring spans 236.3 to 595.8 MHz at the extremes, margins of 7.4% to
 220 MHz and 9.1% to 650 MHz.
 
 Figures printed beside these rows, gating nothing, are listed below.
