@@ -494,7 +494,7 @@ flags, built one gate deep from registered pair flags, hold about +0.26 ns
 
 The figures of this datasheet come, unless a section names another run,
 from ``.ci/run`` on a clean clone with an empty HOME (2026-12-24, 8 cores,
-49.9 minutes). It ran the project's tests, ``signoff run`` on the three
+47.4 minutes). It ran the project's tests, ``signoff run`` on the three
 configurations and ``make shaper-duty``. ``signoff run signoff/guasm.toml``
 ended in SIGNOFF OPEN: 28 of its 29 rows met, gray_skew missed and on the
 open list, and the three planted faults (ring load unit, header width, Gray
@@ -509,7 +509,8 @@ stand in for it.
 
 The open list (signoff/pending) holds the Gray bus skew (0.272 ns against
 0.2 ns after three recorded attempts), the model bench's nominal CPU time
-(about 250 to 300 s against a 150 s budget), the CI job's time on 2 cores,
+(about 270 to 360 s against a 150 s budget), the other bench run times
+that exceed the architecture's budgets, the CI job's time on 2 cores,
 and the shaper row that signoff refuses. The following are not checked, and
 are stated here so that a user does not read them as checked.
 
@@ -524,5 +525,5 @@ are stated here so that a user does not read them as checked.
 - The reading error and frequency plots of sections 5 and 6 come from an
   earlier ``make sweep`` run, before the model's temperature terms were
   fitted on both headers and its tolerance tightened, and were not redrawn.
-- The CI job was timed on 8 cores only. Its CPU time puts it above CI's
-  120 minutes on 2 cores.
+- The CI job was timed on 8 cores only. Its 232 minutes of CPU put it at
+  116 minutes or more on 2 cores, not well inside CI's 120.

@@ -178,38 +178,37 @@ shared the cores.
 
 | Run | Time |
 | --- | --- |
-| Whole circuit, every block extracted, tt (4.6 us transient) | 18.1 min |
-| Whole circuit, ss_cold | 16.5 min |
-| Whole circuit, ff_hot | 18.7 min |
-| Model bench, nominal run (fit grid, held-out, VSS1 and temperature points, six steady runs) | ngspice CPU 252 s (tt), 286 s (ss_cold), 230 s (ff_hot) |
-| Model bench, one mismatch sample | ngspice CPU 19 to 31 s |
-| Flow bench (OpenROAD flow on 3 threads, then three timing runs) | 12 min |
-| `signoff run signoff/guasm.toml`, spec check | 30.8 min |
-| `signoff run signoff/guasm.toml`, the three planted faults | 16.3 min |
+| Whole circuit, every block extracted, tt (4.6 us transient) | 10.2 min |
+| Whole circuit, ss_cold | 9.5 min |
+| Whole circuit, ff_hot | 11.4 min |
+| Ring bench, one run (three analog tops, 130 ns) | 112 to 141 s |
+| Model bench, nominal run (fit grid, held-out, VSS1 and temperature points, six steady runs) | 5.4 to 6.9 min; ngspice CPU 291 s (tt), 363 s (ss_cold), 274 s (ff_hot) |
+| Model bench, one mismatch sample | ngspice CPU 18 to 39 s |
+| Header offset bench, one run | 36 to 66 s |
+| Flow bench (OpenROAD flow on 3 threads, then three timing runs) | 17.1 min (detailed route 9.9 min) |
+| `signoff run signoff/guasm.toml`, spec check | 30.2 min |
+| `signoff run signoff/guasm.toml`, the three planted faults | 14.6 min |
 | `signoff run signoff/guasm_core.toml` and `guasm_shaper.toml`, whole | under 2 min each |
-| Whole `.ci/run` | 49.9 min (254 min of user CPU) |
+| Whole `.ci/run` | 47.4 min (232 min of user CPU) |
 
-This machine runs one thread about twice as slowly as the one that timed
-the earlier CI runs. The whole circuit of the earlier design (core alone
-extracted, 6 us transient, at the commit of the last green run) took
-23.4 min at tt here, run alone on 2026-12-24, against 11.9 min recorded
-there. With every block extracted the same 6 us run took 16.4 min at tt
-and 18.0 min at ff_hot here, beside other runs, so the extracted shaper and kit cells did not
-slow it. The transient now ends 0.16 us after the first reading (4.6 us in
-all, reset and enable moved 100 and 150 ns earlier), which cut a run alone
-to 15.1 min (tt) and 15.9 min (ff_hot). That is still above the 12 minutes
-a corner of the architecture (section 7) on this machine, and within it
-scaled to the earlier one.
+The whole-circuit run allows 25 ps steps at a relative tolerance of 2e-3,
+which gives the read counts of a 10 ps run at the default tolerance at
+every corner in just over half its time, and the ring bench 10 ps steps
+(doc/failures.rst, section 20). Run times move a good deal with what else
+runs: a run beside the other benches took up to 1.8 times as long as alone,
+the flow took 12 to 21 minutes in three CI runs, and the project's CI
+machine ran the previous job 1.7 times as slowly as this one, so that the
+whole-circuit run then passed its 30-minute time-out. Each bench's time-out
+is now about three times the longest run seen here.
 
-The model bench's nominal run misses its 150 s CPU budget (252 to 286 s
-here, 298 s at tt run beside the design work). The six steady runs of 16
-periods that judge model_agreement hold about half of its time steps. It
-stands on the open list. A mismatch sample stays near its 30 s budget
-(19 to 31 s here, on the loaded machine).
+Against the architecture's budgets (section 7) the whole circuit is within
+its 12 minutes a corner, while the flow, the ring, header offset and start-up
+runs and the model bench's nominal run take longer than budgeted. They stand on the open list with the
+figures above.
 
-The job was not timed on 2 cores. Its 254 minutes of CPU make at least 127
-minutes there, over CI's 120-minute limit, so a 2-core machine cannot run
-it as it stands.
+The job was not timed on 2 cores. Its 232 minutes of CPU make at least 116
+minutes there, not well inside CI's 120-minute limit, and it stands on the
+open list.
 
 ## 6. Repository
 
