@@ -6,7 +6,7 @@
 module guasm_count_window (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic [15:0] ring_gray_flip,
+  input  logic [15:0] ring_gray,
   input  logic        start,
   input  logic        continuous,
   input  logic        cancel,
@@ -17,8 +17,6 @@ module guasm_count_window (
   output logic [12:0] window_length,
   output logic        moving
 );
-
-  localparam logic [15:0] GRAY_FLIP = 16'h8000;
 
   logic [15:0] gray_meta;
   logic [15:0] gray_sync;
@@ -41,9 +39,7 @@ module guasm_count_window (
   // ---------------------------------------------------------------------------
 
   // The Gray word moves one bit per ring edge, so a sample caught during a
-  // change still decodes to the old or the new count. The ring counter
-  // stores Gray bit 15 inverted (GRAY_FLIP there), so it crosses inverted
-  // and is turned back before the decode.
+  // change still decodes to the old or the new count.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       gray_meta   <= '0;
@@ -51,9 +47,9 @@ module guasm_count_window (
       sample      <= '0;
       sample_last <= '0;
     end else begin
-      gray_meta   <= ring_gray_flip;
+      gray_meta   <= ring_gray;
       gray_sync   <= gray_meta;
-      sample      <= gray_to_binary(gray_sync ^ GRAY_FLIP);
+      sample      <= gray_to_binary(gray_sync);
       sample_last <= sample;
     end
   end

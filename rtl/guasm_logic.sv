@@ -26,7 +26,7 @@ module guasm_logic (
   logic [1:0]  reset_sync;
   logic        reset_n;
   logic        counter_clear;
-  logic [15:0] ring_gray_flip;
+  logic [15:0] ring_gray;
   logic        window_start;
   logic        window_continuous;
   logic        window_cancel;
@@ -60,13 +60,13 @@ module guasm_logic (
   guasm_ring_counter ring_counter (
     .ring_clk (ring_clk),
     .clear    (counter_clear),
-    .gray_flip (ring_gray_flip)
+    .gray     (ring_gray)
   );
 
   guasm_count_window count_window (
     .clk           (clk),
     .rst_n         (reset_n),
-    .ring_gray_flip (ring_gray_flip),
+    .ring_gray     (ring_gray),
     .start         (window_start),
     .continuous    (window_continuous),
     .cancel        (window_cancel),

@@ -6,16 +6,8 @@
 module guasm_ring_counter (
   input  logic        ring_clk,
   input  logic        clear,
-  output logic [15:0] gray_flip
+  output logic [15:0] gray
 );
-
-  // The Gray copy G(binary - 1) lags the count by one edge, so it clears to
-  // G(FFFF) = 8000. Its bit 15 is stored inverted, so that every flop of the
-  // counter clears to zero. At the slow library a flop that sets on clear
-  // (dfstp) is about 0.6 ns slower from clock to output than one that
-  // resets (dfrtp), and misses the ring_clk pulse width. The count window
-  // turns bit 15 back before its decode.
-  localparam logic [15:0] GRAY_FLIP = 16'h8000;
 
   logic [15:0] binary;
   logic [3:0]  pair;    // pair[k]: binary[4k+1:4k] is 11 (see below)
@@ -41,7 +33,6 @@ module guasm_ring_counter (
       low_e     <= 1'b0;
       full      <= 2'b00;
       carry     <= 3'b000;
-      gray_flip <= 16'h0000;
     end else begin
       binary[3:0]   <= step(binary[3:0],   1'b1,     pair[0]);
       binary[7:4]   <= step(binary[7:4],   carry[0], pair[1]);
@@ -62,14 +53,22 @@ module guasm_ring_counter (
       carry[1] <= low_e & full[1];
       carry[2] <= low_e & full[1] & full[2];
 
-      // G(binary - 1)[0] always equals binary[1]. Formed as binary[1]'s own
-      // next value, the two flops would be one to synthesis, and the
-      // counter's load on it would make bit 0 late at the crossing. pair[0]
-      // stands in for binary[1] & binary[0], so synthesis keeps a flop of
-      // its own, which loads nothing but the crossing.
-      gray_flip[0]    <= (binary[1] | binary[0]) & ~pair[0];
-      gray_flip[15:1] <= binary[15:1] ^ (binary[15:1] >> 1) ^ GRAY_FLIP[15:1];
     end
+  end
+
+  // Gray copy G(binary - 1), launched to the clk domain
+  //
+  // No reset. The copy is reloaded from the count on every ring edge, and
+  // every window's base is sampled after the settle, so its power-up state
+  // never reaches a reading. A reset flop's fall is about 0.09 ns slower
+  // than its rise at the slow library, which would add to the bus skew.
+  //
+  // G(binary - 1)[0] equals binary[1]. Formed as binary[1]'s own next value
+  // the two flops would merge, and the counter's load on bit 0 would make it
+  // late at the crossing, so it is formed from pair[0] (binary[1:0] is 11).
+  always_ff @(posedge ring_clk) begin
+    gray[0]    <= (binary[1] | binary[0]) & ~pair[0];
+    gray[15:1] <= binary[15:1] ^ (binary[15:1] >> 1);
   end
 
   // One nibble's increment when enable is high. low_ones says that the

@@ -144,31 +144,41 @@ module guasm_logic_tb;
       ones += value[k];
   endfunction
 
-  // The ring counter stores Gray bit 15 inverted; this is the Gray word.
-  wire [15:0] ring_gray = dut.ring_gray_flip ^ 16'h8000;
+  // The Gray copy has no reset, so the first edge after a clear reloads it
+  // from the cleared count and may move several bits. Every later edge
+  // moves exactly one.
+  wire [15:0] ring_gray = dut.ring_gray;
   logic [15:0] expected_binary = 16'd0;
+  logic        gray_reloaded = 1'b0;
   int          gray_edges = 0;
   int          gray_errors = 0;
   int          top_carries = 0;
   int          wraps = 0;
   string       gray_detail = "";
 
-  always @(posedge dut.counter_clear) expected_binary = 16'd0;
+  always @(posedge dut.counter_clear) begin
+    expected_binary = 16'd0;
+    gray_reloaded   = 1'b0;
+  end
 
   always @(posedge ring_clk) begin : gray_watch
     logic [15:0] previous;
+    logic        one_bit;
     previous = ring_gray;
     #1;
     if (dut.counter_clear) begin
       expected_binary = 16'd0;
+      gray_reloaded   = 1'b0;
     end else begin
+      one_bit       = ones(previous ^ ring_gray) == 1 || !gray_reloaded;
+      gray_reloaded = 1'b1;
       expected_binary = expected_binary + 16'd1;
       gray_edges++;
       if (expected_binary[11:0] == 12'd0)
         top_carries++;
       if (expected_binary == 16'd0)
         wraps++;
-      if (ones(previous ^ ring_gray) != 1
+      if (!one_bit
           || dut.ring_counter.binary !== expected_binary
           || ring_gray !== gray_of(expected_binary - 16'd1)) begin
         if (gray_errors == 0)

@@ -68,17 +68,23 @@ module guasm_rtl_tb;
   // Gray copy moves exactly one bit per ring edge, binary counts every edge
   int ring_edges = 0, gray_bad = 0, binary_bad = 0;
   logic [15:0] gray_before;
-  // The ring counter stores Gray bit 15 inverted; this is the Gray word.
-  wire [15:0] ring_gray = dut.ring_gray_flip ^ 16'h8000;
+  // The Gray copy has no reset, so the first edge after a clear reloads it
+  // and may move several bits.
+  wire [15:0] ring_gray = dut.ring_gray;
   logic [15:0] expected_binary = 16'd0;
-  always @(posedge dut.counter_clear) expected_binary = 16'd0;
+  logic gray_reloaded = 0;
+  always @(posedge dut.counter_clear) begin
+    expected_binary = 16'd0;
+    gray_reloaded = 0;
+  end
   always @(posedge ring_clk) begin
     gray_before = ring_gray;
     #1;
     if (!dut.counter_clear) begin
       ring_edges++;
       expected_binary++;
-      if (popcount(gray_before ^ ring_gray) != 1) gray_bad++;
+      if (gray_reloaded && popcount(gray_before ^ ring_gray) != 1) gray_bad++;
+      gray_reloaded = 1;
       if (dut.ring_counter.binary !== expected_binary) binary_bad++;
       if (ring_gray !== ((expected_binary - 16'd1) ^ ((expected_binary - 16'd1) >> 1))) binary_bad++;
     end
