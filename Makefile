@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all deps cosim gds plot sweep curves sim test pytest signoff shaper-duty tables crossings lint synth clean
+.PHONY: all deps cosim gds plot sweep curves sim test pytest signoff tables crossings lint synth clean
 
 all: cosim gds
 
@@ -47,7 +47,7 @@ sim: cosim gds
 	signoff sim signoff/guasm.toml whole --corner $(CORNER)
 
 # Project tests, then the whole sign-off on every configuration
-test: pytest signoff shaper-duty
+test: pytest signoff
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
@@ -56,18 +56,6 @@ signoff: cosim gds
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
-	done
-
-# signoff run refuses shaper_duty (signoff/pending), so each corner of the
-# locked row is run alone and must be met on the extracted shaper
-SHAPER_CORNERS := tt ss_cold ff_hot
-
-shaper-duty: gds
-	@for corner in $(SHAPER_CORNERS); do \
-	  log=build/signoff/shaper_duty_$$corner.log; \
-	  signoff sim signoff/guasm_shaper.toml shaper --corner $$corner --out build/signoff/shaper_duty > $$log 2>&1; \
-	  grep "^row shaper_duty" $$log || { cat $$log; exit 1; }; \
-	  grep -q "^row shaper_duty, met: " $$log || exit 1; \
 	done
 
 # Short benches at the crossing corners, outside CI

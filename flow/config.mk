@@ -38,7 +38,7 @@ export FAST_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # Adders are not mapped to full-adder cells, because their ripple carry
 # misses the slow library's ring_clk period.
 export ADDER_MAP_FILE         :=
-export ABC_CLOCK_PERIOD_IN_PS  = 2101
+export ABC_CLOCK_PERIOD_IN_PS  = 1871
 
 # ------------------------------------------------------------------------------
 # Floorplan and placement
@@ -48,14 +48,21 @@ export ABC_CLOCK_PERIOD_IN_PS  = 2101
 export CORE_UTILIZATION = 25
 export PLACE_DENSITY    = 0.40
 
-# ring_clk is moved beside the placed ring counter, before the tree is
-# built.
-export POST_GLOBAL_PLACE_TCL = $(GUASM_FLOW)/ring_clk_pin.tcl
+# The ring_clk root buffer, the ring_clk pin and the Gray crossing's 32
+# flops are fixed by hand before global placement.
+export PRE_GLOBAL_PLACE_TCL = $(GUASM_FLOW)/gray_crossing.tcl
 
 # Placement is not timing driven. Its rebuffering adds about a thousand
 # buffers whenever the slow library's clk paths are far from closure, and
 # the detailed router's run time grows with them.
 export GPL_TIMING_DRIVEN = 0
+
+# ------------------------------------------------------------------------------
+# Clock tree
+# ------------------------------------------------------------------------------
+
+# The tree is built for clk alone, since ring_clk already has its one level.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clk
 
 # ------------------------------------------------------------------------------
 # Timing repair

@@ -23,12 +23,13 @@ if {$guasm_library ni {slow fast fast_high flow}} {
 }
 
 # ring_clk at the ring's own maximum in each library (ns)
-#   slow       ss_n40C_1v60  ring testbench on the extracted core, ss,
-#                            1.98 V, -40 C: 432.6 MHz, plus 10% gives
-#                            475.9 MHz
+#   slow       ss_n40C_1v60  the fastest ring of the slow process, ring
+#                            testbench on the extracted core at ss, 1.98 V,
+#                            -40 C, res and cap low: 485.66 MHz, plus 10%
+#                            gives 534.2 MHz, taken as 1.871 ns
 #   fast       ff_n40C_1v76  650 MHz, the specification's ring frequency
 #   fast_high  ff_n40C_1v95  limit
-set ring_period [dict get {slow 2.101 fast 1.538 fast_high 1.538 flow 2.101} $guasm_library]
+set ring_period [dict get {slow 1.871 fast 1.538 fast_high 1.538 flow 1.871} $guasm_library]
 
 # Gray launch to first synchroniser flop, clock latency left out, setup of
 # the first flop included (ns). The slow library's clock to output and setup

@@ -10,38 +10,48 @@ module guasm_ring_counter (
 );
 
   logic [15:0] binary;
+  logic        ten;     // binary[1:0] is 10
   logic [3:0]  pair;    // pair[k]: binary[4k+1:4k] is 11 (see below)
+  logic [3:0]  three;   // three[k]: binary[4k+2:4k] is 111
   logic        low_e;   // binary[3:0] is E
   logic [2:1]  full;    // full[k]: nibble k is F, two counts late
   logic [2:0]  carry;   // carry[k]: binary[4k+3:0] is all ones
 
-  // Every flop's input is at most a three-input gate and an XOR of other
-  // flops, so each path fits the slow library's ring_clk period.
+  // Every flop's input is at most a two-input gate and an XOR of other
+  // flops, or a three-input compare, so each path fits the slow library's
+  // ring_clk period.
   //
-  // Nibble 0 steps on every edge. pair[0] and low_e are registered one
-  // count early from it, so they are high exactly while the pattern holds.
-  // A higher nibble steps only on its carry, at least 16 edges apart, so
-  // its pair flag, registered one count late, and its full flag, taken
-  // from the pair flag and registered two counts late, have settled long
-  // before the next carry. carry[k] is registered one count early from
+  // Nibble 0 steps on every edge. ten, pair[0], three[0] and low_e are
+  // registered one count early from it, so they are high exactly while the
+  // pattern holds. pair[0] and three[0] follow from ten, so that each is
+  // one gate or none from a flop. A higher nibble steps only on its carry, at least 16
+  // edges apart, so its pair and three flags, registered one count late,
+  // and its full flag, taken from the pair flag and registered two counts
+  // late, have settled long before the next carry. carry[k] is registered one count early from
   // low_e, and is high exactly while binary[4k+3:0] is all ones, so every
   // nibble steps on the same edge as a full-width increment would.
   always_ff @(posedge ring_clk or posedge clear) begin
     if (clear) begin
       binary    <= 16'h0000;
+      ten       <= 1'b0;
       pair      <= 4'b0000;
+      three     <= 4'b0000;
       low_e     <= 1'b0;
       full      <= 2'b00;
       carry     <= 3'b000;
     end else begin
-      binary[3:0]   <= step(binary[3:0],   1'b1,     pair[0]);
-      binary[7:4]   <= step(binary[7:4],   carry[0], pair[1]);
-      binary[11:8]  <= step(binary[11:8],  carry[1], pair[2]);
-      binary[15:12] <= step(binary[15:12], carry[2], pair[3]);
+      binary[3:0]   <= step(binary[3:0],   1'b1,     pair[0], three[0]);
+      binary[7:4]   <= step(binary[7:4],   carry[0], pair[1], three[1]);
+      binary[11:8]  <= step(binary[11:8],  carry[1], pair[2], three[2]);
+      binary[15:12] <= step(binary[15:12], carry[2], pair[3], three[3]);
 
-      pair[0] <= binary[1:0] == 2'b10;
-      for (int k = 1; k < 4; k++)
-        pair[k] <= binary[4*k +: 2] == 2'b11;
+      ten      <= binary[1:0] == 2'b01;
+      pair[0]  <= ten;
+      three[0] <= ten & binary[2];
+      for (int k = 1; k < 4; k++) begin
+        pair[k]  <= binary[4*k +: 2] == 2'b11;
+        three[k] <= binary[4*k +: 3] == 3'b111;
+      end
 
       low_e   <= binary[3:0] == 4'hD;
       // One gate from a flag flop, because a four-bit compare of the
@@ -71,14 +81,14 @@ module guasm_ring_counter (
     gray[15:1] <= binary[15:1] ^ (binary[15:1] >> 1);
   end
 
-  // One nibble's increment when enable is high. low_ones says that the
-  // nibble's low two bits are 11.
+  // One nibble's increment when enable is high. low_two and low_three say
+  // that the nibble's low two and three bits are all ones.
   function automatic logic [3:0] step(input logic [3:0] nibble, input logic enable,
-                                      input logic low_ones);
+                                      input logic low_two, input logic low_three);
     step[0] = nibble[0] ^ enable;
     step[1] = nibble[1] ^ (enable & nibble[0]);
-    step[2] = nibble[2] ^ (enable & low_ones);
-    step[3] = nibble[3] ^ (enable & low_ones & nibble[2]);
+    step[2] = nibble[2] ^ (enable & low_two);
+    step[3] = nibble[3] ^ (enable & low_three);
   endfunction
 
 endmodule
