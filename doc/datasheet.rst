@@ -52,15 +52,15 @@ rst_n           input     Reset, asserted asynchronously and released synchronou
 ring_clk        input     Shaped ring clock
 enable          input     Starts calibration, then measurement
 recalibrate     input     A rising edge starts a new calibration
-cal_window      input 13  Calibration window in clk cycles (800 is 8 us)
-read_window     input 13  Read window in clk cycles (400 is 4 us, 50 is 0.5 us)
+cal_window      input 13  Calibration window in clk cycles (800 is 8 us), at least 1 (0 is taken as 1)
+read_window     input 13  Read window in clk cycles (400 is 4 us, 50 is 0.5 us), at least 17 (a smaller setting is taken as 17)
 settle          input 10  Cycles waited after every level or header change
 sel_vdd1        output    To the analog top
 sel_cal         output    To the analog top
 ring_en         output    To the analog top
 cal_req         output 2  Level asked of the calibration source: 1 is 1.62 V, 2 is 1.80 V, 3 is 1.98 V, 0 parks it at 1.80 V
 cal_done        output    Calibration valid
-cal_error       output    A zero count, or calibration counts not rising by C_k/25 a level
+cal_error       output    A stopped ring (a zero count, or a read window in which the ring stood still for a cycle), calibration counts not rising by C_k/25 a level, or an unused sequencer state
 reading         output 15 VDD1 - VSS1 in 1/8 mV
 reading_valid   output    One-cycle strobe, once a read window
 count           output 16 Ring cycles in the last window

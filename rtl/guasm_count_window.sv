@@ -15,7 +15,8 @@ module guasm_count_window (
   output logic [15:0] count,
   output logic [12:0] count_length,
   output logic [12:0] window_length,
-  output logic        moving
+  output logic        moving,
+  output logic        stalled
 );
 
   logic [15:0] gray_meta;
@@ -25,6 +26,8 @@ module guasm_count_window (
   logic [15:0] base;
   logic [12:0] remaining;
   logic        running;
+  logic        still;
+  logic        still_seen;
 
   function automatic logic [15:0] gray_to_binary(input logic [15:0] code);
     logic [15:0] value;
@@ -55,10 +58,13 @@ module guasm_count_window (
   end
 
   // A running ring moves the sample by two or more counts every cycle (220
-  // MHz or faster), so a sample that stands still means a stopped ring. On
-  // the cycle done is high the sample is already one cycle past the window's
-  // end, which shows a ring that stopped anywhere inside the window.
-  assign moving = sample != sample_last;
+  // MHz or faster), so a sample that stands still for one cycle shows a
+  // ring that stopped, if only briefly. Only a ring below about 100 MHz
+  // could do that while running. stalled tells whether the sample stood
+  // still anywhere from the window's base to its end, and moving, on the
+  // cycle done is high, looks one cycle past the end.
+  assign still  = sample == sample_last;
+  assign moving = !still;
 
   // ---------------------------------------------------------------------------
   //  Window
@@ -66,16 +72,19 @@ module guasm_count_window (
 
   // A window of N cycles ends N edges after the edge that took its base.
   // In continuous mode the end sample is also the next base, so back-to-back
-  // windows lose no ring edges. Lengths 0 and 1 both give one cycle.
+  // windows lose no ring edges. Lengths 0 and 1 both give one cycle. The
+  // still-sample flag restarts with every base.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       base          <= '0;
       remaining     <= '0;
       running       <= 1'b0;
+      still_seen    <= 1'b0;
       done          <= 1'b0;
       count         <= '0;
       count_length  <= '0;
       window_length <= '0;
+      stalled       <= 1'b0;
     end else begin
       done <= 1'b0;
 
@@ -84,22 +93,26 @@ module guasm_count_window (
         remaining     <= length;
         window_length <= length;
         running       <= 1'b1;
+        still_seen    <= 1'b0;
       end else if (cancel) begin
         running <= 1'b0;
       end else if (running) begin
         if (remaining <= 13'd1) begin
           count        <= sample - base;
           count_length <= window_length;
+          stalled      <= still_seen || still;
           done         <= 1'b1;
           if (continuous) begin
             base          <= sample;
             remaining     <= length;
             window_length <= length;
+            still_seen    <= 1'b0;
           end else begin
             running <= 1'b0;
           end
         end else begin
-          remaining <= remaining - 13'd1;
+          remaining  <= remaining - 13'd1;
+          still_seen <= still_seen || still;
         end
       end
     end

@@ -33,6 +33,7 @@ module guasm_logic (
   logic [12:0] window_length;
   logic        window_done;
   logic        ring_moving;
+  logic        ring_stalled;
   logic [12:0] count_length;
   logic [12:0] running_length;
   logic        measuring;
@@ -45,6 +46,8 @@ module guasm_logic (
   logic [15:0] cal_count_3;
   logic [12:0] cal_length;
   logic [12:0] read_length;
+  logic [12:0] cal_window_used;
+  logic [12:0] read_window_used;
 
   // Reset synchroniser
   always_ff @(posedge clk or negedge rst_n) begin
@@ -55,6 +58,17 @@ module guasm_logic (
   end
 
   assign reset_n = reset_sync[1];
+
+  // Window minimums
+  // A read window under 17 cycles can saturate a slope for counts that pass
+  // the calibration check, or end before the converter's 16 cycles a
+  // reading. A zero calibration window would count one cycle while the
+  // converter takes zero. Settings below the minimum count the minimum.
+  localparam logic [12:0] CAL_WINDOW_MIN  = 13'd1;
+  localparam logic [12:0] READ_WINDOW_MIN = 13'd17;
+
+  assign cal_window_used  = (cal_window < CAL_WINDOW_MIN) ? CAL_WINDOW_MIN : cal_window;
+  assign read_window_used = (read_window < READ_WINDOW_MIN) ? READ_WINDOW_MIN : read_window;
 
   // Ring clock domain
   guasm_ring_counter ring_counter (
@@ -75,7 +89,8 @@ module guasm_logic (
     .count         (count),
     .count_length  (count_length),
     .window_length (running_length),
-    .moving        (ring_moving)
+    .moving        (ring_moving),
+    .stalled       (ring_stalled)
   );
 
   guasm_sequencer sequencer (
@@ -83,12 +98,13 @@ module guasm_logic (
     .rst_n             (reset_n),
     .enable            (enable),
     .recalibrate       (recalibrate),
-    .cal_window        (cal_window),
-    .read_window       (read_window),
+    .cal_window        (cal_window_used),
+    .read_window       (read_window_used),
     .settle            (settle),
     .window_done       (window_done),
     .window_count      (count),
     .ring_moving       (ring_moving),
+    .ring_stalled      (ring_stalled),
     .converter_ready   (converter_ready),
     .window_start      (window_start),
     .window_continuous (window_continuous),
@@ -112,7 +128,7 @@ module guasm_logic (
   );
 
   // Slopes follow the window in progress once measurement has started
-  assign read_length = measuring ? running_length : read_window;
+  assign read_length = measuring ? running_length : read_window_used;
 
   guasm_converter converter (
     .clk           (clk),

@@ -14,6 +14,7 @@ module guasm_sequencer (
   input  logic        window_done,
   input  logic [15:0] window_count,
   input  logic        ring_moving,
+  input  logic        ring_stalled,
   input  logic        converter_ready,
   output logic        window_start,
   output logic        window_continuous,
@@ -57,6 +58,10 @@ module guasm_sequencer (
     FAULT
   } state_t;
 
+  // Synthesis must keep the binary code. FSM extraction would re-encode
+  // the state one-hot from its reachable codes and lose the way from an
+  // unused code to FAULT.
+  (* fsm_encoding = "none" *)
   state_t      state;
   state_t      state_next;
   logic [10:0] timer;
@@ -68,6 +73,7 @@ module guasm_sequencer (
   logic        recalibrate_rise;
   logic        load_length;
   logic        discard;
+  logic        ring_stopped;
 
   assign recalibrate_rise = recalibrate && !recalibrate_last;
 
@@ -207,7 +213,11 @@ module guasm_sequencer (
           state_run = READ;
         end
 
-      default: ;
+      IDLE, READ, FAULT: ;
+
+      // Unused codes, reached only by an upset
+      default:
+        state_run = FAULT;
     endcase
   end
 
@@ -275,10 +285,10 @@ module guasm_sequencer (
 
   // A reading started as enable falls or recalibrate rises is dropped by
   // the converter on the next cycle, so convert leaves both inputs out. A
-  // window whose ring had stopped before its end is short, so its reading
-  // is dropped too.
-  assign convert           = state == READ && window_done && !discard
-                           && window_count != 16'd0 && ring_moving;
+  // window in which the ring stood still for a cycle, or had stopped at its
+  // end, is short, so its reading is dropped too.
+  assign ring_stopped      = window_count == 16'd0 || ring_stalled || !ring_moving;
+  assign convert           = state == READ && window_done && !discard && !ring_stopped;
   assign window_continuous = state == READ;
   assign window_cancel     = state != CAL_WINDOW && state != READ;
   assign window_length     = (state == CAL_SETTLE) ? cal_length : read_window;
@@ -341,12 +351,12 @@ module guasm_sequencer (
           default: cal_count_3 <= window_count;
         endcase
 
-      // A window that follows a zero count or a stopped ring is dropped too,
-      // because the ring may have restarted part way through it.
+      // A window that follows a stopped ring is dropped too, because the
+      // ring may have restarted part way through it.
       if (state == READ_SETTLE)
         discard <= 1'b1;
       else if (window_done)
-        discard <= state == READ && (window_count == 16'd0 || !ring_moving);
+        discard <= state == READ && ring_stopped;
 
       if (!enable || restart || state_run == CLEAR) begin
         cal_done  <= 1'b0;
@@ -357,9 +367,9 @@ module guasm_sequencer (
       end else begin
         if (state == SOLVE && state_run == SWAP)
           cal_done <= 1'b1;
-        // A zero count flags a dead ring even in a discarded window, or a
-        // ring dead from the header change would never be reported.
-        if (state == READ && window_done && window_count == 16'd0)
+        // A stopped ring is flagged even in a discarded window, or a ring
+        // dead from the header change would never be reported.
+        if (state == READ && window_done && ring_stopped)
           cal_error <= 1'b1;
         else if (state == READ && window_done && !discard)
           cal_error <= 1'b0;

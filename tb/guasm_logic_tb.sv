@@ -246,6 +246,28 @@ module guasm_logic_tb;
     end
   end
 
+  // In continuous mode the cycles between two window ends are the length
+  // of the window just counted. The count and length that the converter
+  // takes are kept, because a reading can come after later windows. The
+  // converter takes a window only while idle (state code 0). The values are
+  // kept at the falling edge, so a reading strobe never sees those of a
+  // window taken on its own cycle.
+  int unsigned done_cycle = 0;
+  int unsigned done_spacing = 0;
+  int unsigned converted_count = 0;
+  int unsigned converted_length = 0;
+
+  always @(negedge clk) begin : spacing_watch
+    if (dut.window_done === 1'b1) begin
+      done_spacing = cycle - done_cycle;
+      done_cycle   = cycle;
+    end
+    if (dut.converter.accept === 1'b1 && dut.converter.state == 3'd0) begin
+      converted_count  = count;
+      converted_length = done_spacing;
+    end
+  end
+
   // ---------------------------------------------------------------------------
   //  Headers and source request
   // ---------------------------------------------------------------------------
@@ -323,7 +345,7 @@ module guasm_logic_tb;
   real   worst_formula = 0.0;
   string formula_detail = "";
 
-  function automatic real formula_lsb();
+  function automatic real formula_lsb(input real counted, input real window);
     real c1;
     real c2;
     real c3;
@@ -332,7 +354,7 @@ module guasm_logic_tb;
     c1 = dut.cal_count_1;
     c2 = dut.cal_count_2;
     c3 = dut.cal_count_3;
-    scaled = count * real'(dut.cal_length) / real'((dut.count_length > 13'd1) ? dut.count_length : 13'd1);
+    scaled = counted * real'(dut.cal_length) / window;
     if (scaled < c2)
       millivolts = 1620.0 + (scaled - c1) * 180.0 / (c2 - c1);
     else
@@ -342,6 +364,10 @@ module guasm_logic_tb;
     return (millivolts * 8.0 > 32767.0) ? 32767.0 : millivolts * 8.0;
   endfunction
 
+  function automatic real counted_length();
+    return (dut.count_length > 13'd1) ? dut.count_length : 1.0;
+  endfunction
+
   always @(posedge clk) begin : reading_watch
     real error;
     #1;
@@ -349,13 +375,13 @@ module guasm_logic_tb;
       read_windows++;
     if (reading_valid === 1'b1) begin
       readings++;
-      error = magnitude(reading - formula_lsb());
+      error = magnitude(reading - formula_lsb(count, counted_length()));
       if (error > worst_formula)
         worst_formula = error;
       if (error > 2.0) begin
         if (formula_misses == 0)
           formula_detail = $sformatf(", first %0d at %.3f us, formula %.2f LSB from count %0d",
-                                     reading, $realtime / 1.0e6, formula_lsb(), count);
+                                     reading, $realtime / 1.0e6, formula_lsb(count, counted_length()), count);
         formula_misses++;
       end
     end
@@ -453,6 +479,52 @@ module guasm_logic_tb;
     end
   endtask
 
+  // A read_window below the minimum must count windows of the minimum
+  // length. Each reading is held to the formula for the window counted, and
+  // to 1.70 V within 8 mV plus one count of that window.
+  localparam int READ_WINDOW_MIN = 17;
+
+  task automatic short_read_window(input logic [12:0] setting, input string name);
+    real error;
+    real worst_error;
+    real worst_lsb;
+    real count_mv;
+    int  absent;
+    int  other_lengths;
+
+    apply(1.70);
+    @(negedge clk) read_window = setting;
+    take_reading();
+    take_reading();
+
+    worst_error   = 0.0;
+    worst_lsb     = 0.0;
+    absent        = 0;
+    other_lengths = 0;
+    repeat (8) begin
+      take_reading();
+      if (millivolts < 0.0) begin
+        absent++;
+      end else begin
+        error       = magnitude(millivolts - 1700.0);
+        worst_error = (error > worst_error) ? error : worst_error;
+        error       = magnitude(reading - formula_lsb(converted_count, converted_length));
+        worst_lsb   = (error > worst_lsb) ? error : worst_lsb;
+        if (converted_length != READ_WINDOW_MIN)
+          other_lengths++;
+      end
+    end
+
+    count_mv = 180.0 * dut.cal_length / (READ_WINDOW_MIN * real'(dut.cal_count_2 - dut.cal_count_1));
+    $display("note  read_window %0d: %0d readings, windows of %0d cycles, worst error %.3f mV, one count %.3f mV",
+             setting, 8 - absent, converted_length, worst_error, count_mv);
+    check(absent == 0 && other_lengths == 0 && worst_error <= 8.0 + count_mv && worst_lsb <= 2.0, name,
+          $sformatf("%0d of 8 readings missing, %0d from windows other than %0d cycles (last %0d), worst error %.3f mV against %.3f, worst %.2f LSB from the formula",
+                    absent, other_lengths, READ_WINDOW_MIN, converted_length, worst_error, 8.0 + count_mv, worst_lsb));
+
+    @(negedge clk) read_window = 13'd400;
+  endtask
+
   function automatic bit outputs_idle();
     return sel_vdd1 === 1'b0 && sel_cal === 1'b0 && ring_en === 1'b0 && cal_req === 2'd0
            && cal_done === 1'b0 && cal_error === 1'b0 && reading_valid === 1'b0;
@@ -497,6 +569,14 @@ module guasm_logic_tb;
   string   detail;
   bit      restarted;
   bit      early;
+  int      stall_readings;
+  int      stall_code;
+  int      dones;
+  int      tail;
+  bit      raised;
+  bit      in_fault;
+  int      missed;
+  logic [3:0] forced_state;
 
   initial begin
     // Idle until enable
@@ -633,6 +713,11 @@ module guasm_logic_tb;
           $sformatf("%0d windows for 16 readings at 400 cycles, %0d for 20 at 50 cycles",
                     windows_seen[0], windows_seen[1]));
     @(negedge clk) read_window = 13'd400;
+
+    // Read windows below the minimum
+    short_read_window(13'd0, "read_window_0_clamped");
+    short_read_window(13'd1, "read_window_1_clamped");
+    short_read_window(13'd2, "read_window_2_clamped");
 
     // Recalibrate at 1.90 V
     apply(1.90);
@@ -782,6 +867,76 @@ module guasm_logic_tb;
     check(millivolts >= 0.0 && magnitude(millivolts - 1700.0) <= 8.0 && !cal_error,
           "readings_resume_after_ring_restart",
           $sformatf("first reading %.3f mV, cal_error %b", millivolts, cal_error));
+
+    // Ring held still for 1 us, 1.5 us into a 4 us read window at 1.80 V.
+    // Neither that window nor the next may give a reading.
+    apply(1.80);
+    @(posedge dut.window_done);
+    #1_500_000 force ring_clk = 1'b0;
+    stall_readings = 0;
+    stall_code     = 0;
+    raised         = 1'b0;
+    dones          = 0;
+    tail           = 0;
+    for (int k = 0; tail < 30; k++) begin
+      @(posedge clk);
+      #1;
+      if (k == 99)
+        release ring_clk;
+      if (dut.window_done)
+        dones++;
+      if (dones >= 2)
+        tail++;
+      if (reading_valid) begin
+        if (stall_readings == 0)
+          stall_code = reading;
+        stall_readings++;
+      end
+      raised = raised || cal_error;
+    end
+    worst = 0.0;
+    read_error(3, worst);
+    $display("note  ring held still 1 us in a read window: %0d readings from it and the next, then %.3f mV",
+             stall_readings, millivolts);
+    check(stall_readings == 0 && raised && worst <= 8.0 && !cal_error, "ring_stall_in_window",
+          $sformatf("%0d readings from the stalled window and the next, first %.3f mV, cal_error raised %b, worst error of the next 3 readings %.3f mV, cal_error after them %b",
+                    stall_readings, stall_code / 8.0, raised, worst, cal_error));
+
+    // Unused sequencer state codes in measurement, each deposited and then
+    // left to the logic. Icarus takes an enumerated variable a bit at a time.
+    missed = 0;
+    detail = "";
+    for (int code = 10; code < 16; code++) begin
+      take_reading();
+      from_readings = readings;
+      forced_state  = code;
+      @(negedge clk);
+      force dut.sequencer.state[0] = forced_state[0];
+      force dut.sequencer.state[1] = forced_state[1];
+      force dut.sequencer.state[2] = forced_state[2];
+      force dut.sequencer.state[3] = forced_state[3];
+      release dut.sequencer.state[0];
+      release dut.sequencer.state[1];
+      release dut.sequencer.state[2];
+      release dut.sequencer.state[3];
+      repeat (2) @(posedge clk);
+      #1;
+      in_fault = cal_error === 1'b1 && cal_done === 1'b0 && sel_vdd1 === 1'b0 && sel_cal === 1'b0
+                 && ring_en === 1'b0;
+      if (!in_fault && missed == 0)
+        detail = $sformatf(", first code %0d with cal_error %b, cal_done %b, sel_vdd1 %b, sel_cal %b, ring_en %b after two cycles",
+                           code, cal_error, cal_done, sel_vdd1, sel_cal, ring_en);
+      repeat (100) @(posedge clk);
+      #1;
+      in_fault = in_fault && cal_error === 1'b1 && cal_done === 1'b0 && sel_vdd1 === 1'b0
+                 && sel_cal === 1'b0 && ring_en === 1'b0 && readings == from_readings;
+      if (!in_fault)
+        missed++;
+      @(negedge clk) recalibrate = 1'b1;
+      @(negedge clk) recalibrate = 1'b0;
+      wait_calibration();
+    end
+    check(missed == 0, "unused_state_to_fault", $sformatf("%0d of 6 codes not held in FAULT%s", missed, detail));
 
     // Clamp at zero: the model far below the range, then the stand-in
     apply(0.90);

@@ -172,6 +172,8 @@ module guasm_reset_tb;
     `DEPOSIT(dut.count_window.count, 11)
     `DEPOSIT(dut.count_window.count_length, 12)
     `DEPOSIT(dut.count_window.window_length, 13)
+    `DEPOSIT(dut.count_window.still_seen, 84)
+    `DEPOSIT(dut.count_window.stalled, 85)
 
     `DEPOSIT_BIT(dut.sequencer.state, 14, 0)
     `DEPOSIT_BIT(dut.sequencer.state, 14, 1)

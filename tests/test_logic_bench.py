@@ -22,10 +22,15 @@ GRAY_FAULT_FAILED = {
     "readings_within_8mv",
     "reading_dither",
     "read_window_change",
+    "one_reading_per_window",
+    "read_window_0_clamped",
+    "read_window_1_clamped",
+    "read_window_2_clamped",
     "recalibrate",
     "reset_in_measurement",
     "enable_dropped",
     "readings_resume_after_ring_restart",
+    "ring_stall_in_window",
     "clamp_at_zero",
     "window_counts_match_ring",
 }
@@ -44,14 +49,14 @@ def test_clean_run():
     assert failed == 0
     assert tuple(checks) == logic_bench.CHECKS
     assert all(passed and detail == "" for passed, detail in checks.values())
-    assert "note  calibration took 26.325 us from reset release, counts 2396 3131 3839" in notes
+    assert "note  calibration took 26.325 us from reset release, counts 2395 3131 3840" in notes
 
 
 def test_failed_checks_counted_and_named():
     failed, checks, _ = logic_bench.parse_report(case("gray_fault.txt"))
-    assert failed == 10
+    assert failed == 15
     assert {name for name, (passed, _) in checks.items() if not passed} == GRAY_FAULT_FAILED
-    assert checks["readings_within_8mv"] == (False, "worst error 136.125 mV")
+    assert checks["readings_within_8mv"] == (False, "worst error 1000.000 mV")
     assert checks["gray_one_bit_per_edge"] == (True, "")
 
 
@@ -70,7 +75,7 @@ def test_one_failure():
 @pytest.mark.parametrize("name, reason", [
     ("missing.txt", "without its failures line"),
     ("garbled.txt", "garbled failures line"),
-    ("mismatch.txt", "says 9 but 10 checks failed"),
+    ("mismatch.txt", "says 14 but 15 checks failed"),
 ])
 def test_bad_report_raises(name, reason):
     with pytest.raises(logic_bench.LogicBenchError, match=reason):
