@@ -158,8 +158,8 @@ module guasm_reset_tb;
     `DEPOSIT(dut.ring_counter.carry, 2)
     `DEPOSIT(dut.ring_counter.gray, 3)
     `DEPOSIT(dut.ring_counter.pair, 80)
-    `DEPOSIT(dut.ring_counter.three, 84)
-    `DEPOSIT(dut.ring_counter.ten, 85)
+    `DEPOSIT(dut.ring_counter.three, 86)
+    `DEPOSIT(dut.ring_counter.ten, 87)
     `DEPOSIT(dut.ring_counter.low_e, 81)
     `DEPOSIT(dut.ring_counter.full, 82)
 
