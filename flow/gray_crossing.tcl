@@ -32,19 +32,19 @@ set launch_cell   sky130_fd_sc_hd__dfxtp_4
 # ------------------------------------------------------------------------------
 
 # A band of 16 rows at the middle of the left edge, row k holding bit k,
-# and one flag in the row below it.
-# The kit's tap cells stand at sites 30, 90, 150 of the even rows and 60,
-# 120 of the odd ones, so four windows of 29 sites are free in every row.
-# Each flop starts at its window's left side with room to grow to dfrtp_4
-# (23 sites), except the launch flop, which ends at its window's right side
-# to face gray_meta across the tap.
+# and two flags in the row below it. The kit's tap cells stand at sites 30,
+# 90, 150 of the even rows and 60, 120 of the odd ones, so four windows of
+# 29 sites are free in every row. Each flop starts at its window's left side
+# with room to grow to dfrtp_4 (23 sites), except the launch flop, which
+# ends at its window's right side to face gray_meta across the tap. The
+# gates between a binary flop and its launch flop fill the gap between them.
 #
-#   sites    0 to  29   binary[k]
-#   sites   31 to  59   root buffers and the counter's flags
+#   sites    0 to  29   root buffers, beside the pin, and the counter's flags
+#   sites   31 to  59   binary[k]
 #   sites   61 to  89   Gray launch flop, bit k
 #   sites   91 to 119   gray_meta[k]
-set binary_site  0
-set flag_site    31
+set flag_site    0
+set binary_site  31
 set launch_end   90
 set capture_site 91
 set root_rows    {counter 7 gray 8}
@@ -109,6 +109,15 @@ foreach {pattern row} $flag_rows {
   $flag swapMaster $counter_master
   lappend placements $flag $row $flag_site
 }
+set one [find_flop $block "ring_counter\\.one"]
+$one swapMaster $counter_master
+lappend placements $one -1 $binary_site
+set counter_flops {}
+foreach {inst row first_site} $placements {
+  if {[string match "ring_counter.*" [$inst getName]]} {
+    lappend counter_flops $inst
+  }
+}
 
 # ------------------------------------------------------------------------------
 # One-level ring_clk tree
@@ -119,8 +128,8 @@ if {$port_net eq "NULL"} {
   error "no ring_clk net"
 }
 set port_loads [$port_net getITerms]
-if {[llength $port_loads] != 47} {
-  error "ring_clk drives [llength $port_loads] pins, 47 expected"
+if {[llength $port_loads] != 48} {
+  error "ring_clk drives [llength $port_loads] pins, 48 expected"
 }
 
 set roots     {}
@@ -168,9 +177,17 @@ foreach {inst row first_site} $placements {
   $inst setPlacementStatus FIRM
 }
 
-# Repair leaves the tree and the launch flops as they are.
+# Repair leaves the tree and the launch flops as they are, and puts no
+# buffer on the counter's own nets. A buffer that repair placed on a carry
+# net with the flow's estimates cost 0.35 ns on the routed layout.
 foreach object [concat $roots [list $port_net] [dict values $leaf_nets] $launch_flops] {
   $object setDoNotTouch 1
+}
+foreach flop $counter_flops {
+  set net [[$flop findITerm Q] getNet]
+  if {$net ne "NULL"} {
+    $net setDoNotTouch 1
+  }
 }
 
 # A hand-placed cell must not overlap a tap or another fixed cell.

@@ -10,6 +10,7 @@ module guasm_ring_counter (
 );
 
   logic [15:0] binary;
+  logic        one;     // binary[1:0] is 01
   logic        ten;     // binary[1:0] is 10
   logic [3:0]  pair;    // pair[k]: binary[4k+1:4k] is 11 (see below)
   logic [3:0]  three;   // three[k]: binary[4k+2:4k] is 111
@@ -18,21 +19,23 @@ module guasm_ring_counter (
   logic [2:0]  carry;   // carry[k]: binary[4k+3:0] is all ones
 
   // Every flop's input is at most a two-input gate and an XOR of other
-  // flops, or a three-input compare, so each path fits the slow library's
+  // flops, or a three-input gate, so each path fits the slow library's
   // ring_clk period.
   //
-  // Nibble 0 steps on every edge. ten, pair[0], three[0] and low_e are
+  // Nibble 0 steps on every edge. one, ten, pair[0], three[0] and low_e are
   // registered one count early from it, so they are high exactly while the
-  // pattern holds. pair[0] and three[0] follow from ten, so that each is
-  // one gate or none from a flop. A higher nibble steps only on its carry, at least 16
-  // edges apart, so its pair and three flags, registered one count late,
-  // and its full flag, taken from the pair flag and registered two counts
-  // late, have settled long before the next carry. carry[k] is registered one count early from
-  // low_e, and is high exactly while binary[4k+3:0] is all ones, so every
-  // nibble steps on the same edge as a full-width increment would.
+  // pattern holds. pair[0], three[0] and low_e follow from one and ten, so
+  // that each is one gate or none from a flop. A higher nibble steps only on
+  // its carry, at least 16 edges apart, so its pair and three flags,
+  // registered one count late, and its full flag, taken from the pair flag
+  // and registered two counts late, have settled long before the next
+  // carry. carry[k] is registered one count early from low_e, and is high
+  // exactly while binary[4k+3:0] is all ones, so every nibble steps on the
+  // same edge as a full-width increment would.
   always_ff @(posedge ring_clk or posedge clear) begin
     if (clear) begin
       binary    <= 16'h0000;
+      one       <= 1'b0;
       ten       <= 1'b0;
       pair      <= 4'b0000;
       three     <= 4'b0000;
@@ -45,6 +48,7 @@ module guasm_ring_counter (
       binary[11:8]  <= step(binary[11:8],  carry[1], pair[2], three[2]);
       binary[15:12] <= step(binary[15:12], carry[2], pair[3], three[3]);
 
+      one      <= binary[1:0] == 2'b00;
       ten      <= binary[1:0] == 2'b01;
       pair[0]  <= ten;
       three[0] <= ten & binary[2];
@@ -53,7 +57,7 @@ module guasm_ring_counter (
         three[k] <= binary[4*k +: 3] == 3'b111;
       end
 
-      low_e   <= binary[3:0] == 4'hD;
+      low_e   <= one & binary[3] & binary[2];
       // One gate from a flag flop, because a four-bit compare of the
       // nibble's own loaded flops left the slow library 20 ps.
       full[1] <= pair[1] & (binary[7:6] == 2'b11);
@@ -62,7 +66,6 @@ module guasm_ring_counter (
       carry[0] <= low_e;
       carry[1] <= low_e & full[1];
       carry[2] <= low_e & full[1] & full[2];
-
     end
   end
 

@@ -160,6 +160,7 @@ module guasm_reset_tb;
     `DEPOSIT(dut.ring_counter.pair, 80)
     `DEPOSIT(dut.ring_counter.three, 86)
     `DEPOSIT(dut.ring_counter.ten, 87)
+    `DEPOSIT(dut.ring_counter.one, 88)
     `DEPOSIT(dut.ring_counter.low_e, 81)
     `DEPOSIT(dut.ring_counter.full, 82)
 
