@@ -60,7 +60,7 @@ sel_cal         output    To the analog top
 ring_en         output    To the analog top
 cal_req         output 2  Level asked of the calibration source: 1 is 1.62 V, 2 is 1.80 V, 3 is 1.98 V, 0 parks it at 1.80 V
 cal_done        output    Calibration valid
-cal_error       output    A stopped ring (a zero count, or a read window in which the ring stood still for a cycle), calibration counts not rising by C_k/25 a level, or an unused sequencer state
+cal_error       output    A stopped ring (a zero count, or a calibration or read window in which the ring stood still for a cycle), calibration counts not rising by C_k/25 a level, or an unused sequencer state
 reading         output 15 VDD1 - VSS1 in 1/8 mV
 reading_valid   output    One-cycle strobe, once a read window
 count           output 16 Ring cycles in the last window

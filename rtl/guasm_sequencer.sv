@@ -177,9 +177,14 @@ module guasm_sequencer (
           state_run = CAL_WINDOW;
         end
 
+      // A calibration window in which the ring stood still goes straight to
+      // FAULT. Its short count can still rise by C_k/25 a level and pass
+      // CHECK.
       CAL_WINDOW:
         if (window_done) begin
-          if (level == 2'd3) begin
+          if (ring_stalled) begin
+            state_run = FAULT;
+          end else if (level == 2'd3) begin
             state_run = CHECK;
             timer_run = CHECK_CYCLES - 11'd1;
           end else begin

@@ -823,6 +823,25 @@ module guasm_logic_tb;
           $sformatf("cal_error %b, cal_done %b, %0d readings", cal_error, cal_done, readings - from_readings));
     release ring_clk;
 
+    // Ring held still for 1 us, 3 us into the 1.80 V calibration window. The
+    // short C2 still rises by more than C_k/25 on both sides, so only the
+    // stall can stop the calibration.
+    restart(1.80);
+    from_readings = readings;
+    wait_request(2'd2);
+    #3_000_000 force ring_clk = 1'b0;
+    #1_000_000 release ring_clk;
+    wait_calibration();
+    repeat (1000) @(posedge clk);
+    #1;
+    $display("note  ring held still 1 us in the 1.80 V calibration window: counts %0d %0d %0d",
+             dut.cal_count_1, dut.cal_count_2, dut.cal_count_3);
+    in_fault = cal_error === 1'b1 && cal_done === 1'b0 && sel_vdd1 === 1'b0 && sel_cal === 1'b0
+               && ring_en === 1'b0;
+    check(in_fault && readings == from_readings, "ring_stall_in_calibration",
+          $sformatf("cal_error %b, cal_done %b, %0d readings, sel_cal %b, sel_vdd1 %b, ring_en %b",
+                    cal_error, cal_done, readings - from_readings, sel_cal, sel_vdd1, ring_en));
+
     // Ring dead from cal_done: every read window counts zero, including the
     // first one after the header change, which is discarded.
     restart(1.80);
@@ -869,16 +888,21 @@ module guasm_logic_tb;
           $sformatf("first reading %.3f mV, cal_error %b", millivolts, cal_error));
 
     // Ring held still for 1 us, 1.5 us into a 4 us read window at 1.80 V.
-    // Neither that window nor the next may give a reading.
+    // Neither that window nor the next may give a reading. Both waits are
+    // bounded, because a sequencer left in FAULT runs no windows.
     apply(1.80);
-    @(posedge dut.window_done);
+    fork : window_end
+      @(posedge dut.window_done);
+      #10_000_000;
+    join_any
+    disable window_end;
     #1_500_000 force ring_clk = 1'b0;
     stall_readings = 0;
     stall_code     = 0;
     raised         = 1'b0;
     dones          = 0;
     tail           = 0;
-    for (int k = 0; tail < 30; k++) begin
+    for (int k = 0; tail < 30 && k < 2000; k++) begin
       @(posedge clk);
       #1;
       if (k == 99)

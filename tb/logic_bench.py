@@ -34,6 +34,7 @@ CHECKS = (
     "stuck_source",
     "dead_ring_from_reset",
     "ring_dies_in_calibration",
+    "ring_stall_in_calibration",
     "dead_ring_at_cal_done",
     "ring_dies_in_measurement",
     "readings_resume_after_ring_restart",

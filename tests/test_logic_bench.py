@@ -18,6 +18,7 @@ SCRIPT = ROOT / "tb" / "logic_bench.py"
 CASES = Path(__file__).resolve().parent / "cases" / "logic"
 
 GRAY_FAULT_FAILED = {
+    "calibration_time",
     "calibration_count_ratio",
     "readings_within_8mv",
     "reading_dither",
@@ -29,10 +30,15 @@ GRAY_FAULT_FAILED = {
     "recalibrate",
     "reset_in_measurement",
     "enable_dropped",
+    "dead_ring_at_cal_done",
     "readings_resume_after_ring_restart",
     "ring_stall_in_window",
     "clamp_at_zero",
+    "gray_one_bit_per_edge",
     "window_counts_match_ring",
+    "cal_req_parked",
+    "header_change_break",
+    "reading_matches_formula",
 }
 
 
@@ -54,10 +60,10 @@ def test_clean_run():
 
 def test_failed_checks_counted_and_named():
     failed, checks, _ = logic_bench.parse_report(case("gray_fault.txt"))
-    assert failed == 15
+    assert failed == 21
     assert {name for name, (passed, _) in checks.items() if not passed} == GRAY_FAULT_FAILED
     assert checks["readings_within_8mv"] == (False, "worst error 1000.000 mV")
-    assert checks["gray_one_bit_per_edge"] == (True, "")
+    assert checks["ring_stall_in_calibration"] == (True, "")
 
 
 def test_one_failure():
@@ -75,7 +81,7 @@ def test_one_failure():
 @pytest.mark.parametrize("name, reason", [
     ("missing.txt", "without its failures line"),
     ("garbled.txt", "garbled failures line"),
-    ("mismatch.txt", "says 14 but 15 checks failed"),
+    ("mismatch.txt", "says 20 but 21 checks failed"),
 ])
 def test_bad_report_raises(name, reason):
     with pytest.raises(logic_bench.LogicBenchError, match=reason):
