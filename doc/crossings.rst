@@ -43,6 +43,7 @@ Case Corner              Process VDD1 (V) T (C) Passives Clean (V) VSS1 (mV)
 4    ff_hot_vss1_100     ff      1.98     105   low      1.89      100
 5    ff_hot_passive_high ff      1.98     105   high     1.89      100
 5    ss_cold_passive_low ss      1.62     -40   low      1.71      0
+6    ss_fast_ring        ss      1.98     -40   low      1.71      0
 ==== =================== ======= ======== ===== ======== ========= =========
 
 Note that ss_cold_vss1_0 and ff_hot_vss1_100 equal the sign-off corners
@@ -219,4 +220,35 @@ The duty column is the monitor's own ring_clk (duty bench), and the shaper
 duty column is the shaper alone at 650 MHz from a kit inverter (shaper
 bench). Both cases pass every edge, and the ring_clk duty stays within 0.1
 point of the schematic runs of section 3.
+
+7. Fastest ring of the slow process (case 6)
+============================================
+
+An ss die can have its MIM capacitors low, and its ring is then faster than
+at ss_cold. The slow library's ring_clk period is set from this case, so
+that the counter and the Gray crossing are timed against the fastest ring
+that a slow die can make. The ring bench was run on 2026-12-24 on the
+extracted core, with the shaper and the kit cells extracted and ring_clk
+loaded by the counter's two clock roots (clkbuf_16 and clkbuf_8), by this
+command.
+
+.. code-block:: sh
+
+   signoff sim benches/crossings/guasm_crossings.toml ring --corner ss_fast_ring --out build/signoff/crossings_ssfast
+
+The results are given in the following table.
+
+===== ============= ========== =========== ============
+Case  Corner        Ring       df/dV       VSS1 shift
+                    (MHz)      (MHz/V)     (mV)
+===== ============= ========== =========== ============
+6     ss_fast_ring  485.66     586         0.0013
+===== ============= ========== =========== ============
+
+The ring runs 12% faster than at ss with the passives high and 1.98 V
+(432.6 MHz), which set the slow library's period before. With 10% added
+for margin the slow library's ring_clk is 534.2 MHz, taken as 1.871 ns in
+the SDC. The same run with a single kit clkbuf_1 as the load also gave
+485.66 MHz, because the load sits after the shaper and the ring does not
+see it.
 

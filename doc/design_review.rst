@@ -13,7 +13,8 @@ every NMOS body outside the ring onto the substrate and of the plan for the
 drawn core and the model, added five more (W1 to W5). A review of the
 signed-off monitor added B1 to B8, and a review of the plan's three steps
 beyond the specification (every block drawn, background calibration and the
-multi-probe map) added M1 to M8. Each finding is
+multi-probe map) added M1 to M8. A review of the repaired monitor, with
+every analog block drawn, added B9 to B14. Each finding is
 listed below with its failing case, severity, fix and the test or run that
 covers it. Every covering test runs in ``signoff run signoff/guasm.toml``
 unless the entry names a run outside CI.
@@ -276,12 +277,10 @@ The findings are listed in the order of the review.
        Gray bit was 0.286 ns.
      - Medium
      - The row measures the latest late arrival less the earliest early one
-       over every bit and both edges. The Gray nets are held unbuffered, the
-       ring_clk pin is placed beside the counter, and Gray bit 0 is a flop
-       with no feedback. Three recorded attempts reach 0.274 ns, of which
-       0.226 ns lies within one bit (derate on the clock tree and clock to
-       output, and the reset flop's fall against its rise), so the row stays
-       on the open list with that figure.
+       over every bit and both edges. The Gray launch flops have no reset
+       and hang from a clock root of their own beside the ring_clk pin, and
+       face their first synchroniser flops across a tap column, placed by
+       flow/gray_crossing.tcl before global placement.
      - gray_skew (flow bench)
    * - B4
      - Timing used the flow's nominal parasitics, carried only the worst high
@@ -336,6 +335,64 @@ The findings are listed in the order of the review.
        background calibration.
      - Logic bench checks with a slow source, to come with background
        calibration (architecture section 11.2)
+   * - B9
+     - A ring that stalls inside a read window and recovers is read as a
+       low supply (held still for 1 us from 1.5 us into a 4 us window at
+       1.80 V, read as 1611.0 mV with reading_valid high and cal_error 0).
+     - Medium
+     - The count window flags a sample that stands still from one cycle to
+       the next, anywhere from the window's base to its end. A read window
+       with the flag set gives no reading, the next is discarded and
+       cal_error is set. A calibration window with the flag set goes to
+       FAULT.
+     - The logic bench's ring_stall_in_window and ring_stall_in_calibration
+       checks, each failing on the RTL before the fix
+   * - B10
+     - The slow library timed the counter against 432.6 MHz plus 10%, the
+       ring at ss with the passives high, while a slow die with its
+       passives low runs at 485.7 MHz.
+     - Serious
+     - The slow library's ring_clk is the fastest ring of the slow process
+       (ss, 1.98 V, -40 C, res and cap low, 485.66 MHz on the extracted
+       core) plus 10%, 1.871 ns. The counter is retimed at that period with
+       two clock roots at the pin, drive 2 reset flops and nibble flags one
+       gate from a flop.
+     - The crossing run ss_fast_ring (doc/crossings.rst, section 7) and the
+       slack and pulse width rows of the flow bench
+   * - B11
+     - The start-up bench starts with the header already on.
+     - Medium
+     - Not built yet: it comes with the run-cost repairs of the benches.
+     - startup, once the bench starts from every control low
+   * - B12
+     - Read windows of 0 to 2 cycles give wrong readings marked valid
+       (read_window = 1 saturates both slopes, read_window = 0 divides by
+       zero).
+     - Minor
+     - cal_window has a minimum of 1 and read_window a minimum of 17 cycles,
+       and a smaller setting counts the minimum. The minimum keeps every
+       slope within 28 bits for counts that pass the calibration check and
+       gives the converter its 16 cycles a reading.
+     - The logic bench's read_window_0_clamped, read_window_1_clamped and
+       read_window_2_clamped checks, each failing on the RTL before the fix
+   * - B13
+     - The sequencer's unused state codes held forever, so an upset left
+       cal_done and cal_error stale. The records carried stale figures.
+     - Minor
+     - Every unused code goes to FAULT (cal_done 0, cal_error 1, headers
+       off, ring stopped). Synthesis keeps the state's binary code, because
+       FSM extraction would drop the unused codes. This table, the failure
+       notes and the SDC's comments carry the current skew, slacks and Gray
+       maximum delay. The header offset bench's window check, the core
+       configuration's extracted shaper and the noise sum come with the
+       run-cost repairs of the benches.
+     - The logic bench's unused_state_to_fault check, which deposits each of
+       the six unused codes during measurement
+   * - B14
+     - The job no longer fits a two-core machine.
+     - Serious
+     - Not built yet: it comes with the run-cost repairs of the benches.
+     - The run-time table of the README
    * - M1
      - Probes on VSS1 levels 100 mV apart cannot share one calibration
        reference (one reads 1.95 V as 2.05 V).

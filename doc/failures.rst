@@ -422,7 +422,8 @@ and 0.2 ns. The other slack rows and route_violations passed.
   and bit 0 still shared, the skew was 0.347 ns.
 - The crossing's max delay is one ring_clk period of the library, so
   successive Gray changes reach the synchroniser in order, and the skew is
-  held by the gray_skew row itself.
+  held by the gray_skew row itself. (The bound was later fixed at 1.5 ns
+  from the launching flop's clock pin, section 17.)
 
 16. Dead ring at the start of measurement never set cal_error
 =============================================================

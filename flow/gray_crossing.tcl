@@ -112,12 +112,6 @@ foreach {pattern row} $flag_rows {
 set one [find_flop $block "ring_counter\\.one"]
 $one swapMaster $counter_master
 lappend placements $one -1 $binary_site
-set counter_flops {}
-foreach {inst row first_site} $placements {
-  if {[string match "ring_counter.*" [$inst getName]]} {
-    lappend counter_flops $inst
-  }
-}
 
 # ------------------------------------------------------------------------------
 # One-level ring_clk tree
@@ -177,18 +171,11 @@ foreach {inst row first_site} $placements {
   $inst setPlacementStatus FIRM
 }
 
-# Repair leaves the tree and the launch flops as they are, and puts no
-# buffer on the counter's own nets. A buffer that repair placed on a carry
-# net with the flow's estimates cost 0.35 ns on the routed layout.
+# Repair leaves the tree and the launch flops as they are.
 foreach object [concat $roots [list $port_net] [dict values $leaf_nets] $launch_flops] {
   $object setDoNotTouch 1
 }
-foreach flop $counter_flops {
-  set net [[$flop findITerm Q] getNet]
-  if {$net ne "NULL"} {
-    $net setDoNotTouch 1
-  }
-}
+
 
 # A hand-placed cell must not overlap a tap or another fixed cell.
 foreach {inst row first_site} $placements {

@@ -34,8 +34,8 @@ set ring_period [dict get {slow 1.871 fast 1.538 fast_high 1.538 flow 1.871} $gu
 # Gray launch to first synchroniser flop, clock latency left out, setup of
 # the first flop included (ns). The slow library's clock to output and setup
 # take about 1.2 ns of it, and the rest is left to the wire, so a first
-# flop placed away from its launching flop fails here while repair, which
-# works to 0.12 ns, leaves the launching flop alone.
+# flop placed away from its launching flop fails here. The launching flops
+# are held from repair (flow/gray_crossing.tcl).
 set gray_path_max 1.5
 
 # Duty window of the shaper's locked row, 40 to 60%. ring_clk carries the
@@ -97,8 +97,8 @@ set_load 0.010 [all_outputs]
 # ------------------------------------------------------------------------------
 
 # Every data port belongs to the clk domain, with 40% of the period left
-# outside. The configuration inputs change only while the logic is idle, but
-# are timed as ordinary inputs. rst_n is released synchronously, so its
+# outside. read_window may change while the logic reads, so the
+# configuration inputs are timed as ordinary inputs. rst_n is released synchronously, so its
 # recovery and removal at the reset synchroniser are timed too.
 set outside [at_mean_arrival clk]
 
