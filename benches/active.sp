@@ -29,7 +29,7 @@ xben   en_src  vss vss vdd vdd ring_en sky130_fd_sc_hd__buf_2
 * Analog top and its load
 xdut   vdd1 vcal vss1 vdd vss sel off ring_en ring_clk guasm_afe
 xload  ring_clk vss vss vdd vdd clk_out sky130_fd_sc_hd__clkbuf_16
-xloadg ring_clk vss vss vdd vdd clk_out_gray sky130_fd_sc_hd__clkbuf_8
+xloadg clk_out  vss vss vdd vdd clk_out_gray sky130_fd_sc_hd__clkbuf_8
 
 .options reltol=1e-4
 .control

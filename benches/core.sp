@@ -25,11 +25,11 @@ xbsel  sel_src vss vss vdd vdd sel     sky130_fd_sc_hd__buf_2
 xboff  off_src vss vss vdd vdd off     sky130_fd_sc_hd__buf_2
 xben   en_src  vss vss vdd vdd ring_en sky130_fd_sc_hd__buf_2
 
-* Core, shaper and the counter's two clock roots
+* Core, shaper and the counter's clock root, the Gray root behind it
 xcore   vdd1 vcal vss1 vdd vss sel off ring_en lvl_out guasm_core
 xshaper lvl_out ring_clk vdd vss guasm_shaper
 xload   ring_clk vss vss vdd vdd clk_out sky130_fd_sc_hd__clkbuf_16
-xloadg  ring_clk vss vss vdd vdd clk_out_gray sky130_fd_sc_hd__clkbuf_8
+xloadg  clk_out  vss vss vdd vdd clk_out_gray sky130_fd_sc_hd__clkbuf_8
 
 .options reltol=1e-4
 .tran 5p 130n

@@ -25,7 +25,7 @@ xboff  off_src vss vss vdd vdd off sky130_fd_sc_hd__buf_2
 * Analog top and its load
 xdut   vdd1 vcal vss1 vdd vss off off off ring_clk guasm_afe
 xload  ring_clk vss vss vdd vdd clk_out sky130_fd_sc_hd__clkbuf_16
-xloadg ring_clk vss vss vdd vdd clk_out_gray sky130_fd_sc_hd__clkbuf_8
+xloadg clk_out  vss vss vdd vdd clk_out_gray sky130_fd_sc_hd__clkbuf_8
 
 .tran 1n 1u
 .meas tran ivdd1    avg i(vsense) from=600n to=1u

@@ -51,12 +51,12 @@ xbselb selb_src vss vss vdd vdd sel_cal  sky130_fd_sc_hd__buf_2
 xben   en_src   vss vss vdd vdd ring_en  sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
-* Core, shaper and the counter's two clock roots
+* Core, shaper and the counter's clock root, the Gray root behind it
 * ------------------------------------------------------------------------------
 xcore   vdd1 vcal vss1 vdd vss sel_vdd1 sel_cal ring_en lvl_out guasm_core
 xshaper lvl_out ring_clk vdd vss guasm_shaper
 xload   ring_clk vss vss vdd vdd clk_out sky130_fd_sc_hd__clkbuf_16
-xloadg  ring_clk vss vss vdd vdd clk_out_gray sky130_fd_sc_hd__clkbuf_8
+xloadg  clk_out  vss vss vdd vdd clk_out_gray sky130_fd_sc_hd__clkbuf_8
 
 * The 20 ps step limit keeps one run near 20 s of CPU at ff_hot.
 .options reltol=1e-4

@@ -39,9 +39,9 @@ xstep  vdd1s vcal vss1 vdd vss sel off ring_en lvl_step guasm_core
 xsmain lvl_main clk_main vdd vss guasm_shaper
 xsstep lvl_step clk_step vdd vss guasm_shaper
 xlmain clk_main vss vss vdd vdd load_main sky130_fd_sc_hd__clkbuf_16
-xgmain clk_main vss vss vdd vdd gray_main sky130_fd_sc_hd__clkbuf_8
+xgmain load_main vss vss vdd vdd gray_main sky130_fd_sc_hd__clkbuf_8
 xlstep clk_step vss vss vdd vdd load_step sky130_fd_sc_hd__clkbuf_16
-xgstep clk_step vss vss vdd vdd gray_step sky130_fd_sc_hd__clkbuf_8
+xgstep load_step vss vss vdd vdd gray_step sky130_fd_sc_hd__clkbuf_8
 
 * Held stage behind its own header
 xhead  vdd1 vcal vr vss1 sel off vdd vss guasm_header

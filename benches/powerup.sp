@@ -23,11 +23,11 @@ vcal   vcal vss1 pwl 0 0 0.2u 0 1.2u 1.80
 voff   off_src 0 0
 xboff  off_src vss vss vdd vdd off sky130_fd_sc_hd__buf_2
 
-* Core, shaper and the counter's two clock roots
+* Core, shaper and the counter's clock root, the Gray root behind it
 xcore   vdd1 vcal vss1 vdd vss off off off lvl_out guasm_core
 xshaper lvl_out ring_clk vdd vss guasm_shaper
 xload  ring_clk vss vss vdd vdd clk_out sky130_fd_sc_hd__clkbuf_16
-xloadg ring_clk vss vss vdd vdd clk_out_gray sky130_fd_sc_hd__clkbuf_8
+xloadg clk_out  vss vss vdd vdd clk_out_gray sky130_fd_sc_hd__clkbuf_8
 
 .tran 1n 2u
 .meas tran ivdd1_min  min i(vsense) from=0.1u to=2u

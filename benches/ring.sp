@@ -33,16 +33,16 @@ xbsel   sel_src vss vss vdd vdd sel    sky130_fd_sc_hd__buf_2
 xboff   off_src vss vss vdd vdd off    sky130_fd_sc_hd__buf_2
 xben    en_src  vss vss vdd vdd ring_en sky130_fd_sc_hd__buf_2
 
-* Analog tops, each loaded by the counter's two clock roots
+* Analog tops, each loaded by the counter's clock root, the Gray root behind it
 xmain  vdd1  vcal  vss1  vdd vss sel off ring_en clk_main guasm_afe
 xstep  vdd1s vcal  vss1  vdd vss sel off ring_en clk_step guasm_afe
 xalt   vdd1x vcalx vss1x vdd vss sel off ring_en clk_alt  guasm_afe
 xlmain clk_main vss vss vdd vdd load_main sky130_fd_sc_hd__clkbuf_16
-xgmain clk_main vss vss vdd vdd gray_main sky130_fd_sc_hd__clkbuf_8
+xgmain load_main vss vss vdd vdd gray_main sky130_fd_sc_hd__clkbuf_8
 xlstep clk_step vss vss vdd vdd load_step sky130_fd_sc_hd__clkbuf_16
-xgstep clk_step vss vss vdd vdd gray_step sky130_fd_sc_hd__clkbuf_8
+xgstep load_step vss vss vdd vdd gray_step sky130_fd_sc_hd__clkbuf_8
 xlalt  clk_alt  vss vss vdd vdd load_alt  sky130_fd_sc_hd__clkbuf_16
-xgalt  clk_alt  vss vss vdd vdd gray_alt  sky130_fd_sc_hd__clkbuf_8
+xgalt  load_alt vss vss vdd vdd gray_alt  sky130_fd_sc_hd__clkbuf_8
 
 * Steps up to 10 ps move the frequency by under 0.03% from 5 ps runs, in
 * 60% of their time.

@@ -22,11 +22,11 @@ vhalf  half_level 0 {vdd_clean / 2}
 * 650 MHz, 50% duty between the 50% points
 vin    src 0 pulse 0 {vdd_clean} 1n {edge} {edge} {period / 2 - edge} {period}
 
-* Kit inverter driver, shaper, the counter's two clock roots as load
+* Kit inverter driver, shaper, the counter's clock root and the Gray root behind it as load
 xdrv   src vss vss vdd vdd in  sky130_fd_sc_hd__inv_2
 xdut   in  out vdd vss guasm_shaper
 xload  out vss vss vdd vdd clk_out sky130_fd_sc_hd__clkbuf_16
-xloadg out vss vss vdd vdd clk_out_gray sky130_fd_sc_hd__clkbuf_8
+xloadg clk_out vss vss vdd vdd clk_out_gray sky130_fd_sc_hd__clkbuf_8
 
 .options reltol=1e-4
 .save v(out) v(half_level)

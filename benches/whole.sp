@@ -60,11 +60,11 @@ xbsel2  sel_cal_a  vss vss vdd vdd sel_cal  sky130_fd_sc_hd__buf_2
 xbring  ring_en_a  vss vss vdd vdd ring_en  sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
-* Analog top, ring_clk loaded by the counter's two clock roots
+* Analog top, ring_clk loaded by the counter's clock root, the Gray root behind it
 * ------------------------------------------------------------------------------
 xdut    vdd1 vcal vss1 vdd vss sel_vdd1 sel_cal ring_en ring_clk guasm_afe
 xload   ring_clk vss vss vdd vdd ring_clk_buf sky130_fd_sc_hd__clkbuf_16
-xloadg  ring_clk vss vss vdd vdd ring_clk_gray sky130_fd_sc_hd__clkbuf_8
+xloadg  ring_clk_buf vss vss vdd vdd ring_clk_gray sky130_fd_sc_hd__clkbuf_8
 aring   [ring_clk_buf] [ring_clk_d] to_digital
 
 * ------------------------------------------------------------------------------

@@ -227,10 +227,10 @@ point of the schematic runs of section 3.
 An ss die can have its MIM capacitors low, and its ring is then faster than
 at ss_cold. The slow library's ring_clk period is set from this case, so
 that the counter and the Gray crossing are timed against the fastest ring
-that a slow die can make. The ring bench was run on 2026-12-24 on the
+that a slow die can make. The ring bench was run on 2026-12-25 on the
 extracted core, with the shaper and the kit cells extracted and ring_clk
-loaded by the counter's two clock roots (clkbuf_16 and clkbuf_8), by this
-command.
+loaded by the counter's clock root (clkbuf_16) with the Gray launch flops'
+root (clkbuf_8) behind it, by this command.
 
 .. code-block:: sh
 
@@ -242,13 +242,13 @@ The results are given in the following table.
 Case  Corner        Ring       df/dV       VSS1 shift
                     (MHz)      (MHz/V)     (mV)
 ===== ============= ========== =========== ============
-6     ss_fast_ring  485.66     586         0.0013
+6     ss_fast_ring  485.66     586         0.0008
 ===== ============= ========== =========== ============
 
 The ring runs 12% faster than at ss with the passives high and 1.98 V
 (432.6 MHz), which set the slow library's period before. With 10% added
 for margin the slow library's ring_clk is 534.2 MHz, taken as 1.871 ns in
-the SDC. The same run with a single kit clkbuf_1 as the load also gave
-485.66 MHz, because the load sits after the shaper and the ring does not
-see it.
+the SDC. Runs on 2026-12-24 with a single kit clkbuf_1 as the load, and
+with both roots on ring_clk, also gave 485.66 MHz, because the load sits
+after the shaper and the ring does not see it.
 

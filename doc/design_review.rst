@@ -355,8 +355,10 @@ The findings are listed in the order of the review.
      - The slow library's ring_clk is the fastest ring of the slow process
        (ss, 1.98 V, -40 C, res and cap low, 485.66 MHz on the extracted
        core) plus 10%, 1.871 ns. The counter is retimed at that period with
-       two clock roots at the pin, drive 2 reset flops and nibble flags one
-       gate from a flop.
+       its clock root at the pin and the Gray launch flops' root behind it,
+       drive 2 reset flops, and flags each one gate from a flop. Every slack
+       row is met; the project's goal of 0.1 ns of slow setup slack is not
+       (design failure notes, section 21).
      - The crossing run ss_fast_ring (doc/crossings.rst, section 7) and the
        slack and pulse width rows of the flow bench
    * - B11

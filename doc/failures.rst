@@ -479,8 +479,9 @@ extraction rules.
 Of the 0.274 ns, 0.226 ns lies within one bit: the 5% derate on about 1.4 ns
 of ring_clk tree and clock to output (about 0.137 ns) and the reset flop's
 fall, 0.089 ns slower than its rise. No delay window or placement removes
-it with the kit's reset flop. The row stands on the open list with its best
-figure.
+it with the kit's reset flop. The row stood on the open list with its best
+figure until the launch flops lost their reset and the counter was placed
+by hand beside the pin (section 21), which met it.
 
 *Failures met on the way.* dont_touch on the launch flops blocked the
 buffering of counter_clear (RSZ-3006), so only the nets are held. A second
@@ -557,3 +558,102 @@ minutes for the whole circuit, 30 for the model bench and 60 for the flow
 bench (50 for the flow inside it). A time-out guards against a hung run
 and holds no figure of the specification. The run times stand against the
 architecture's budgets on the open list.
+
+21. Ring counter timed at the slow process's fastest ring
+=========================================================
+
+The slow library's ring_clk period was taken from the ss_cold ring (432.6 MHz
+plus 10%), whose MIM capacitors are high. At ss, 1.98 V, -40 C with res and
+cap low the extracted core runs at 485.66 MHz (doc/crossings.rst, section
+7), so the period became 1.871 ns. Timed at 1.872 ns in the design review
+(finding B10), the routed logic signed off before had -0.024 ns of setup
+slack at the slow library (ring counter
+carry[2] to binary[15] through a drive-1 reset flop whose clock to output
+was 0.924 ns) and 0.036 ns of pulse-width slack, and its Gray skew was
+0.272 ns against 0.2 ns (section 17).
+
+*Cause.* At sky130_fd_sc_hd__ss_n40C_1v60 a reset flop (dfrtp_2) takes 0.96
+to 0.99 ns from clock to a falling output into the counter's 16 to 25 fF
+(Liberty table), a two-input XOR 0.37 to 0.40 ns, the setup of a falling D
+0.34 ns, and the clock uncertainty is 0.05 ns. That is 1.76 to 1.83 ns of
+the 1.871 ns period on every path from a counter flop through one gate,
+including each bit's own increment, which starts and ends at the same flop.
+The minimum pulse width of a flop grows with its clock slew (0.415 ns at
+0.01 ns of slew up to 4.17 ns at 2.5 ns for dfxtp_1), against the 40% low
+pulse of ring_clk.
+
+*Attempts.* Each is a flow bench run by hand (flow/run_flow.py), routed,
+timed at the slow library with the kit's maximum extraction rules.
+
+- One clkbuf_4 root at the pin for the whole counter, with the counter's
+  flops placed by hand: clock slew 0.43 to 0.71 ns, pulse-width slack
+  -0.93 ns and setup slack -0.37 ns. One clkbuf_16 root: slew 0.22 ns and
+  pulse-width slack -0.02 ns. Left to the global placer, the counter's
+  flops spread over about 100 um.
+- Two roots at the pin, a clkbuf_16 for the counter and a clkbuf_8 for the
+  16 Gray launch flops, counter flops of drive 2 (about 0.13 ns faster from
+  clock to output into their loads than drive 1 on that layout) and no-reset
+  dfxtp_4 launch flops (Gray skew 0.19 ns with dfxtp_1, 0.144 ns with
+  dfxtp_4). Pulse width +0.083 ns, but setup -0.0998 ns: repair had put a
+  0.35 ns buffer on carry[1] before a nand2 and an xnor2 into binary[10],
+  and low_e was a two-level compare. dont_touch on the counter's own nets,
+  tried against the buffer, stopped repair with ODB-0373, so only the tree,
+  the port and leaf nets and the launch flops are held.
+- low_e from a registered flag (one), the counter in a band of 16 rows with
+  each bit's binary flop, launch flop and first synchroniser flop side by
+  side, its flags beside the pin (run of 2026-12-25, 00:26): setup
+  -0.026 ns (binary[9] through an and3 into three[2]), Gray skew 0.142 ns,
+  pulse width +0.070 ns. Gray bit 1's path had 0.010 ns, because the lighter
+  Gray root clocked the launch flops 0.06 ns before the counter.
+- The upper nibbles' three and full flags each from the flag below them
+  and one count bit (a two-input gate, registered a count later, still
+  settled long before the nibble's next carry), and the Gray root driven
+  by the counter's root instead of the pin, so the launch flops are clocked
+  one buffer after the counter that feeds them (run of 2026-12-25, 00:42):
+  setup +0.011 ns (binary[2] through the and3 of low_e), hold +0.126 ns,
+  pulse width +0.055 ns, Gray skew 0.175 ns. The skew rose from 0.142 ns
+  because the 5% derate acts on 0.34 ns more clock tree. This is the layout
+  that the flow now gives.
+
+*Result.* Every slack row and gray_skew are met at the new period. The
+project's goal of 0.1 ns of slow setup slack is not: the last run leaves
+0.011 ns on low_e, 0.030 ns on pair[2] and 0.049 ns on binary[8]'s own
+increment, each a reset flop through one gate. The counter keeps its reset,
+because its count must be known after reset (the reset test) and a
+synchronous clear would put a gate in every bit's path. The goal stands on
+the open list with its best figure.
+
+22. Stalled ring and short windows gave valid wrong readings
+============================================================
+
+Three logic bench checks written for the findings of the latest design
+review (B9, B12, B13) failed on the RTL before their fixes.
+
+- ring_stall_in_window holds the ring still for 1 us inside a 4 us read
+  window and then releases it. The window read 1.80 V as 1611.0 mV with
+  reading_valid and no error: a stall that ends before the window's last
+  cycle leaves no still sample at its end. ring_stall_in_calibration holds
+  the ring still for 1 us in the 1.80 V calibration window, which counted
+  2740 against 3131 and calibrated with no error.
+- read_window_1_clamped read 1.70 V 310.9 mV off (2403 LSB), because a window
+  of one or two cycles counts a few edges, which the slope turns into a
+  valid reading. A calibration window of 0 counted one cycle while the
+  converter took 0.
+- unused_state_to_fault forced an unused sequencer code, which held with
+  cal_done high.
+
+*Fix.*
+
+- The count window sets a sticky flag when its sample stands still from
+  one cycle to the next, cleared at each window's start. A read window with the
+  flag set is treated as a stopped ring (no reading, the next window
+  discarded, cal_error set), and a calibration window with it set sends
+  the sequencer to FAULT.
+- The calibration window is clamped to at least 1 cycle and the read
+  window to at least 17. The slope keeps within its 28 bits only when
+  45 Wc < 32 D Wr, with D at least C1/25 at 220 MHz, which needs read
+  windows of 17 cycles or more, and the converter takes 16 cycles a
+  reading. After the fix, read_window 0, 1 and 2 read 1.70 V within 9.75,
+  1.75 and 1.75 mV (one count at 17 cycles is 11.5 mV).
+- Every unused sequencer code goes to FAULT, and the state register keeps
+  its encoding through synthesis (fsm_encoding none).

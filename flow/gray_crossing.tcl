@@ -2,10 +2,11 @@
 # gray_crossing.tcl: ring counter, its clock roots and Gray crossing by hand
 # ------------------------------------------------------------------------------
 
-# Every ring counter flop is one clock buffer from the ring_clk pin, and the
-# 16 Gray launch flops face their first synchroniser flops across a tap
-# column. The crossing's skew is then set by one buffer and one clock to
-# output, which the 5% derate widens by a tenth. The flops are fixed before
+# Every ring counter flop is one clock buffer from the ring_clk pin, each
+# Gray launch flop two, and the 16 Gray launch flops face their first
+# synchroniser flops across a tap column. The crossing's skew is then set by
+# two buffers and one clock to output, which the 5% derate widens by a
+# tenth. The flops are fixed before
 # global placement, which places the counter's gates around them.
 # clock_tree_synthesis builds the clk tree alone (CTS_ARGS).
 
@@ -13,12 +14,17 @@ set block [ord::get_db_block]
 set db    [ord::get_db]
 set dbu   [$block getDefUnits]
 
-# Root buffers and flops. The pin drives two roots, one for the Gray launch
+# Root buffers and flops. There are two roots, one for the Gray launch
 # flops and one for the rest of the counter, because a single root leaves
 # the flops' clock slew near 0.2 ns at the slow library, where a flop's
 # minimum pulse width grows with its clock slew past the 40% low pulse of
-# ring_clk. The lighter Gray root is the smaller one, so the launch flops
-# are clocked a little after the counter that feeds them. The counter's
+# ring_clk. The pin drives the counter's root, and the counter's root the
+# Gray root, so the launch flops are clocked one buffer after the counter
+# that feeds them: driven from the pin side by side, the lighter Gray root
+# clocked them 0.06 ns before the counter, and the reset flop's clock to
+# output, an XOR and the fall setup left them 0.01 ns of the slow library's
+# period. A late launch clock moves every Gray bit alike, and the crossing's
+# maximum delay is counted from the launch flop's clock pin. The counter's
 # reset flops are drive 2, whose clock to output into the counter's own
 # fanout is 0.2 ns below drive 1's at the slow library. dfxtp_4 launches
 # into its one short wire with rise and fall about 0.05 ns closer than
@@ -143,11 +149,14 @@ foreach iterm $port_loads {
   $iterm disconnect
   $iterm connect [dict get $leaf_nets $name]
 }
-foreach root $roots {
-  [$root findITerm A] connect $port_net
-}
+[[lindex $roots 0] findITerm A] connect $port_net
+[[lindex $roots 1] findITerm A] connect [dict get $leaf_nets counter]
 global_connect
 
+set counter_loads [llength [[dict get $leaf_nets counter] getITerms]]
+if {$counter_loads != 34} {
+  error "ring_clk_counter drives [expr {$counter_loads - 1}] pins, 33 expected"
+}
 set gray_loads [llength [[dict get $leaf_nets gray] getITerms]]
 if {$gray_loads != 17} {
   error "ring_clk_gray drives [expr {$gray_loads - 1}] pins, 16 expected"

@@ -4,8 +4,8 @@
 
 # Repair leaves the nets from the Gray launch flops to gray_meta alone,
 # because a buffer there adds its own delay and widens the Gray skew. The
-# launch flops themselves can't be held: their reset pins would block the
-# buffering of the counter_clear net.
+# launch flops, which have no reset, are held by gray_crossing.tcl once it
+# has placed them.
 set gray_capture [get_pins {count_window.gray_meta*/D}]
 set gray_nets    [get_nets -of_objects $gray_capture]
 

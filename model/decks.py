@@ -96,7 +96,7 @@ def _circuit(title, header_path, netlist_path, vdd_clean, sources):
         "xcore   vdd1 vcal vss1 vdd vss sel_vdd1 sel_cal ring_en lvl_out guasm_core",
         "xshaper lvl_out ring_clk vdd vss guasm_shaper",
         "xload   ring_clk vss vss vdd vdd clk_out sky130_fd_sc_hd__clkbuf_16",
-        "xloadg  ring_clk vss vss vdd vdd clk_out_gray sky130_fd_sc_hd__clkbuf_8",
+        "xloadg  clk_out  vss vss vdd vdd clk_out_gray sky130_fd_sc_hd__clkbuf_8",
         "",
         f".options reltol={RELTOL:g}",
     ]

@@ -15,7 +15,7 @@ module guasm_ring_counter (
   logic [3:0]  pair;    // pair[k]: binary[4k+1:4k] is 11 (see below)
   logic [3:0]  three;   // three[k]: binary[4k+2:4k] is 111
   logic        low_e;   // binary[3:0] is E
-  logic [2:1]  full;    // full[k]: nibble k is F, two counts late
+  logic [2:1]  full;    // full[k]: nibble k is F, three counts late
   logic [2:0]  carry;   // carry[k]: binary[4k+3:0] is all ones
 
   // Every flop's input is at most a two-input gate and an XOR of other
@@ -26,10 +26,11 @@ module guasm_ring_counter (
   // registered one count early from it, so they are high exactly while the
   // pattern holds. pair[0], three[0] and low_e follow from one and ten, so
   // that each is one gate or none from a flop. A higher nibble steps only on
-  // its carry, at least 16 edges apart, so its pair and three flags,
-  // registered one count late, and its full flag, taken from the pair flag
-  // and registered two counts late, have settled long before the next
-  // carry. carry[k] is registered one count early from low_e, and is high
+  // its carry, at least 16 edges apart, so its pair flag, registered one
+  // count late, its three flag, taken from the pair flag and registered two
+  // counts late, and its full flag, taken from the three flag and
+  // registered three counts late, have settled long before the next carry
+  // (its first use is at the 14th edge after a step, when low_e rises). carry[k] is registered one count early from low_e, and is high
   // exactly while binary[4k+3:0] is all ones, so every nibble steps on the
   // same edge as a full-width increment would.
   always_ff @(posedge ring_clk or posedge clear) begin
@@ -52,16 +53,17 @@ module guasm_ring_counter (
       ten      <= binary[1:0] == 2'b01;
       pair[0]  <= ten;
       three[0] <= ten & binary[2];
+      // Each upper flag is one two-input gate, from a flop of the count and
+      // the flag below it, because a three-input compare of the nibble's
+      // loaded flops left the slow library 26 ps.
       for (int k = 1; k < 4; k++) begin
-        pair[k]  <= binary[4*k +: 2] == 2'b11;
-        three[k] <= binary[4*k +: 3] == 3'b111;
+        pair[k]  <= binary[4*k + 1] & binary[4*k];
+        three[k] <= pair[k] & binary[4*k + 2];
       end
 
       low_e   <= one & binary[3] & binary[2];
-      // One gate from a flag flop, because a four-bit compare of the
-      // nibble's own loaded flops left the slow library 20 ps.
-      full[1] <= pair[1] & (binary[7:6] == 2'b11);
-      full[2] <= pair[2] & (binary[11:10] == 2'b11);
+      full[1] <= three[1] & binary[7];
+      full[2] <= three[2] & binary[11];
 
       carry[0] <= low_e;
       carry[1] <= low_e & full[1];
