@@ -173,7 +173,7 @@ their extracted layouts) or from the logic alone.
    * - dc_accuracy: 1.65, 1.70, 1.90, 1.95 V, 4 us windows, 30 samples,
        mean plus and minus 3 sigma
      - at most 8 mV
-     - 2.98 mV (ff_hot)
+     - 3.05 mV (ff_hot)
      - model fitted to each sample's extracted core (model bench)
    * - dc_accuracy_stretch: the same at tt without samples
      - at most 4 mV
@@ -201,7 +201,7 @@ their extracted layouts) or from the logic alone.
      - extracted blocks (disabled bench)
    * - startup: enable to the first full-swing shaper edge
      - at most 20 ns
-     - 3.57 ns (ss_cold)
+     - 3.60 ns (ss_cold)
      - extracted blocks (startup bench)
    * - calibration_time: reset release to cal_done, 8 us windows, settle 50
      - at most 30 us
@@ -210,7 +210,7 @@ their extracted layouts) or from the logic alone.
    * - model_agreement: model against steady extracted runs at 1.62, 1.80
        and 1.98 V through each header
      - at most 1%
-     - 0.0018% (ff_hot)
+     - 0.0019% (ff_hot)
      - model and extracted core (model bench)
    * - drift: reading shift per degree after calibration at 27 C
      - reported
@@ -218,21 +218,21 @@ their extracted layouts) or from the logic alone.
      - model with temperature terms fitted to the extracted core
    * - logic_bench: failed checks of the self-checking bench
      - 0
-     - 0 of 24 checks
+     - 0 of 30 checks
      - logic (RTL) around the model, Icarus
    * - reset_test: outputs unknown after reset
      - 0
      - 0
      - logic (RTL), Icarus
-   * - setup_slack_slow, hold_slack_slow: ss_n40C_1v60, maximum extraction,
-       5% derate
+   * - setup_slack_slow, hold_slack_slow: ss_n40C_1v60, ring_clk 1.871 ns,
+       maximum extraction, 5% derate
      - at least 0 ns
-     - +0.128 ns, +0.069 ns
+     - +0.011 ns, +0.126 ns
      - routed logic (flow bench)
    * - setup_slack_fast, hold_slack_fast: ff_n40C_1v76 (hold also
-       ff_n40C_1v95), minimum extraction, 5% derate
+       ff_n40C_1v95), ring_clk 1.538 ns, minimum extraction, 5% derate
      - at least 0 ns
-     - +0.444 ns, +0.059 ns
+     - +0.410 ns, +0.080 ns
      - routed logic (flow bench)
    * - route_violations: left after detailed routing
      - 0
@@ -256,12 +256,12 @@ their extracted layouts) or from the logic alone.
      - extracted blocks (ring bench)
    * - vss1_shift: VSS1 at 0 against 100 mV, as a reading shift (project)
      - at most 0.95 mV
-     - 0.0044 mV (ss_cold, -40 C, 1.98 V)
+     - 0.0049 mV (ff_hot, 105 C, 1.98 V)
      - extracted blocks (ring bench)
    * - header_offset: PA against PB on one core, 30 samples, 3 sigma
        (project)
      - -0.7 to 0.7 mV
-     - -0.058 to 0.056 mV (ff_hot)
+     - -0.052 to 0.050 mV (ff_hot)
      - extracted blocks (header offset bench)
    * - dc_nominal: the DC figure at tt without samples (project)
      - at most 8 mV
@@ -274,7 +274,7 @@ their extracted layouts) or from the logic alone.
      - model and extracted blocks (model bench)
    * - vss1_cross: calibrated at one VSS1, read at the other (project)
      - at most 8 mV
-     - 2.5 mV (ff_hot)
+     - 2.0 mV (ff_hot)
      - model (model bench)
    * - header_offset_model: fitted PA to PB offset at 1.80 V (project)
      - -0.7 to 0.7 mV
@@ -282,20 +282,19 @@ their extracted layouts) or from the logic alone.
      - model (model bench)
    * - gray_skew: Gray bus skew at the first synchroniser flops (project)
      - at most 0.2 ns
-     - 0.272 ns (slow library), missed, on the open list
+     - 0.175 ns (slow library)
      - routed logic (flow bench)
 
 Two figures are printed beside these rows without a limit: the held
 stage's input-referred noise from 1 kHz to 250 kHz (noise_slow, 0.062 mV
 rms at tt and 0.063 at ss_cold, schematic held stage) and the header offset
-without mismatch (header_offset_nominal, --0.0010 to -0.0002 mV over the
+without mismatch (header_offset_nominal, -0.00002 to 0.0053 mV over the
 corners, extracted blocks). signoff labels every row that simulates
 transistors "configured", its word in a configuration of kind models for a
 run on no schematic, because every block and kit cell of those runs comes
 from its extracted layout. The drawn shaper's own row, shaper_duty (40 to
-60% at 650 MHz), holds at every corner on the extracted shaper (49.07% tt,
-49.24% ss_cold, 48.79% ff_hot, ``make shaper-duty``), which stands in
-because ``signoff run`` refuses that row (section 9).
+60% at 650 MHz), is judged at every corner on the extracted shaper by
+``signoff run signoff/guasm_shaper.toml`` (section 9).
 
 4.2 Corners
 -----------
@@ -461,7 +460,7 @@ them (guasm_afe).
 8. Logic
 ========
 
-The logic is checked by a self-checking bench around the model (24 checks),
+The logic is checked by a self-checking bench around the model (30 checks),
 by an Icarus reset test that counts unknown outputs after reset with both
 clocks running and requires a reading in every pass, and by the kit's stock
 OpenROAD flow (sky130hd). The flow (flow/run_flow.py) synthesises the logic
@@ -475,44 +474,56 @@ timed at ff_n40C_1v76, which lies inside the clean domain's 1.71 to 1.89 V.
 Hold is also checked at ff_n40C_1v95, because no kit library lies between
 the two and it bounds a fast die at 1.89 V.
 
-clk is constrained at 100 MHz, and ring_clk at 2.101 ns in the slow library
-(the ring's ss maximum of 432.6 MHz plus 10%) and 1.538 ns in the fast ones
-(650 MHz). Both ends of the shaper's 40 to 60% duty window are in the
-ring_clk waveforms, so both pulse widths are checked, and a 5% derate
-applies to cells and nets. The Gray nets carry no buffers and a maximum
+clk is constrained at 100 MHz. ring_clk is constrained at the ring's own
+maximum in each library: 1.538 ns (650 MHz) in the fast ones, and 1.871 ns
+in the slow one, the fastest ring of the slow process plus 10% (485.66 MHz
+on the extracted core at ss, 1.98 V, -40 C with res and cap low, crossing
+run ss_fast_ring of 2026-12-25, so 534.2 MHz). Both ends of the shaper's 40
+to 60% duty window are in the ring_clk waveforms, so both pulse widths are
+checked, and a 5% derate applies to cells and nets.
+
+The ring counter and the Gray crossing are placed by a short script that
+the flow reads before global placement (flow/gray_crossing.tcl). The
+ring_clk pin drives one clkbuf_16 beside it, which clocks the counter's 32
+reset flops (drive 2) and a clkbuf_8 that clocks the 16 Gray launch flops,
+so the launch flops are clocked one buffer after the counter that feeds
+them. The launch flops have no reset: the copy is reloaded from the count on
+every ring edge and every window's base is taken after the settle. Each
+bit's binary flop, launch flop and first synchroniser flop stand side by
+side in one row of a 16-row band, the launch flop facing its synchroniser
+flop across a tap column. The Gray nets carry no buffers and a maximum
 delay of 1.5 ns, setup included. Their bus skew by the full measure (latest
 late arrival less earliest early arrival over every bit and both edges) is
-0.274 ns at the slow library, above the gray_skew row's 0.2 ns, and the row
-stands open (section 9). At about 0.4 mV of reading this is 0.1 mV more
-than the DC budget's skew term. The worst slow setup figure is the low pulse
-width at 60% duty (+0.128 ns in the CI run), and the ring counter's nibble
-flags, built one gate deep from registered pair flags, hold about +0.26 ns
-(flow bench of the design runs, 2026-12-24).
+0.175 ns at the slow library, within the gray_skew row's 0.2 ns and so
+within the DC budget's skew term (0.3 mV at 0.2 ns, about 0.26 mV here).
+
+The slow library's worst setup figure is +0.011 ns, on the ring counter's
+low_e flag: a reset flop's clock to output, one gate and the setup of a
+falling D take 1.76 to 1.83 ns of the 1.871 ns period, so the project's goal
+of 0.1 ns is missed and stands on the open list. Its pulse width holds
++0.055 ns (ring counter, 60% duty). The routed figures are those of the CI
+run (section 9).
 
 9. Sign-off and open items
 ==========================
 
 The figures of this datasheet come, unless a section names another run,
-from ``.ci/run`` on a clean clone with an empty HOME (2026-12-24, 8 cores,
-47.4 minutes). It ran the project's tests, ``signoff run`` on the three
-configurations and ``make shaper-duty``. ``signoff run signoff/guasm.toml``
-ended in SIGNOFF OPEN: 28 of its 29 rows met, gray_skew missed and on the
-open list, and the three planted faults (ring load unit, header width, Gray
-decode) each caught by the row it aims at. ``signoff run
-signoff/guasm_core.toml`` ended in SIGNOFF PASS: DRC, LVS and extraction of
-the drawn core, its row and its planted contact-spacing fault.
-``signoff run signoff/guasm_shaper.toml`` ended in SIGNOFF OPEN: DRC, LVS and
-extraction of the drawn shaper pass, and shaper_duty is refused before any
-run, because its bench never uses the sensed supply and the locked row
-carries no reason to say so. The per-corner runs of ``make shaper-duty``
-stand in for it.
+from ``.ci/run`` on a clean clone with an empty HOME (2026-12-25, 8 cores,
+30.2 minutes). It ran the project's tests and ``signoff run`` on the three
+configurations, and each ended in SIGNOFF PASS. ``signoff run
+signoff/guasm.toml`` met all 29 rows, and the three planted faults (ring
+load unit, header width, Gray decode) were each caught by the row it aims
+at. ``signoff run signoff/guasm_core.toml`` passed DRC, LVS and extraction
+of the drawn core, its row and its planted contact-spacing fault, and
+``signoff run signoff/guasm_shaper.toml`` passed DRC, LVS and extraction of
+the drawn shaper and shaper_duty at every corner.
 
-The open list (signoff/pending) holds the Gray bus skew (0.272 ns against
-0.2 ns after three recorded attempts), the model bench's nominal CPU time
-(about 270 to 360 s against a 150 s budget), the other bench run times
-that exceed the architecture's budgets, the CI job's time on 2 cores,
-and the shaper row that signoff refuses. The following are not checked, and
-are stated here so that a user does not read them as checked.
+The open list (signoff/pending) holds the project's goal of 0.1 ns of slow
+setup slack (0.011 ns reached, section 8), the model bench's nominal CPU
+time (188 to 235 s against a 100 s budget), the other bench run times that
+exceed the architecture's budgets, and the CI job's time, which exceeds its
+budget on 8 cores and was not measured on 2. The following are not checked,
+and are stated here so that a user does not read them as checked.
 
 - The logic's routed layout is checked by the flow's own detailed router
   (route_violations) and timed in three libraries, but it is not put through
@@ -525,5 +536,5 @@ are stated here so that a user does not read them as checked.
 - The reading error and frequency plots of sections 5 and 6 come from an
   earlier ``make sweep`` run, before the model's temperature terms were
   fitted on both headers and its tolerance tightened, and were not redrawn.
-- The CI job was timed on 8 cores only. Its 232 minutes of CPU put it at
-  116 minutes or more on 2 cores, not well inside CI's 120.
+- The CI job was timed on 8 cores only (30.2 minutes), and its CPU time
+  was not recorded.

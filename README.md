@@ -27,10 +27,10 @@ Solid-State Circuits, vol. 42, no. 4, April 2007.
 ## 1. Results
 
 The table below is the specification table of the `signoff run
-signoff/guasm.toml` made by `.ci/run` on a clean clone (SIGNOFF OPEN with
-gray_skew the one open row, 2026-12-24, 8 cores). The core (headers, ring and level shifter), the shaper
-and the kit cells of the benches (the control buffers and the counter's
-clock buffer) are all simulated from their extracted layouts, with Magic's
+signoff/guasm.toml` made by `.ci/run` on a clean clone (SIGNOFF PASS,
+2026-12-25, 8 cores). The core (headers, ring and level shifter), the shaper
+and the kit cells of the benches (the control buffers and the counter's two
+clock roots) are all simulated from their extracted layouts, with Magic's
 capacitance-only extraction. The one estimated load left is 1.5 fF on the
 wire that joins the core to the shaper (guasm_afe), because no layout joins
 them. The whole-circuit rows run the logic in d_cosim through Verilator.
@@ -46,43 +46,54 @@ runs on a schematic.
 | function_typical: 1.70 V read after calibration, 0.5 us windows | at most 45 mV | 4 mV | tt | extracted blocks and logic |
 | function_corners: the same at every corner | at most 45 mV | 4 mV | tt (ss_cold 0.875, ff_hot 1.0) | extracted blocks and logic |
 | ring_frequency: 1.62 and 1.98 V, -40 and 105 C | 220 to 650 MHz | 236.3 to 595.8 MHz | ss_cold, ff_hot | extracted blocks |
-| dc_accuracy: 1.65 to 1.95 V, 4 us windows, 30 samples, 3 sigma | at most 8 mV | 2.98 mV | ff_hot | model of each sample's extracted core |
+| dc_accuracy: 1.65 to 1.95 V, 4 us windows, 30 samples, 3 sigma | at most 8 mV | 3.05 mV | ff_hot | model of each sample's extracted core |
 | dc_accuracy_stretch: the same at tt without samples | at most 4 mV | 1.625 mV | tt | model |
 | droop: second 500 ns window after a 100 mV step | at most 25 mV | 3.125 mV | tt | model |
 | droop_stretch: second 250 ns window | at most 25 mV | 4.75 mV | tt | model |
 | noise: estimate from .noise at a 4 us window | at most 0.5 mV rms | 0.030 mV rms | tt | extracted ring, schematic held stage |
 | active_current: from VDD1, tt, 1.80 V | at most 150 uA | 108.0 uA | tt | extracted blocks |
 | disabled_current: from VDD1, ff, 1.98 V, 105 C | at most 2 uA | 0.0003 uA | ff_hot | extracted blocks |
-| startup: enable to first full-swing shaper edge | at most 20 ns | 3.57 ns | ss_cold | extracted blocks |
+| startup: enable to first full-swing shaper edge | at most 20 ns | 3.60 ns | ss_cold | extracted blocks |
 | calibration_time: 8 us windows, settle 50 | at most 30 us | 26.33 us | every corner | logic against the model |
-| model_agreement: steady extracted runs at 1.62, 1.80, 1.98 V, both headers | at most 1% | 0.0018% | ff_hot | model and extracted blocks |
+| model_agreement: steady extracted runs at 1.62, 1.80, 1.98 V, both headers | at most 1% | 0.0019% | ff_hot | model and extracted blocks |
 | drift: reading shift per degree after calibration at 27 C | reported | -0.90 to -0.74 mV/C | ff_hot, ss_cold (tt -0.82) | model |
-| logic_bench: failed checks of 24 | 0 | 0 | | logic around the model |
+| logic_bench: failed checks of 30 | 0 | 0 | | logic around the model |
 | reset_test: outputs unknown after reset | 0 | 0 | | logic |
-| setup_slack_slow, hold_slack_slow | at least 0 ns | +0.128, +0.069 ns | ss_n40C_1v60, maximum extraction | routed logic |
-| setup_slack_fast, hold_slack_fast | at least 0 ns | +0.444, +0.059 ns | ff_n40C_1v76 (hold ff_n40C_1v95), minimum extraction | routed logic |
+| setup_slack_slow, hold_slack_slow | at least 0 ns | +0.011, +0.126 ns | ss_n40C_1v60, ring_clk 1.871 ns, maximum extraction | routed logic |
+| setup_slack_fast, hold_slack_fast | at least 0 ns | +0.410, +0.080 ns | ff_n40C_1v76 (hold ff_n40C_1v95), ring_clk 1.538 ns, minimum extraction | routed logic |
 | route_violations | 0 | 0 | | routed logic |
 | powerup: VDD1 current with the clean domain at 0 V | at most 2 uA | 0.54 uA | ss_cold | extracted blocks |
 | powerup_cross: VCAL current with both rails up | at most 0.1 uA | 0.0037 uA | ff_hot | extracted blocks |
 | powerup_headers_off: largest Vsg of PA and PB | at most 0.3 V | 0.074 V | ss_cold | extracted blocks |
 | ring_dfdv: df/dV of the ring | at least 300 MHz/V | 333.1 MHz/V | ss_cold, 105 C, 1.98 V | extracted blocks |
-| vss1_shift: VSS1 at 0 against 100 mV, as a reading shift | at most 0.95 mV | 0.0044 mV | ss_cold, -40 C, 1.98 V | extracted blocks |
-| header_offset: PA against PB on one core, 30 samples, 3 sigma | -0.7 to 0.7 mV | -0.058 to 0.056 mV | ff_hot | extracted blocks |
+| vss1_shift: VSS1 at 0 against 100 mV, as a reading shift | at most 0.95 mV | 0.0049 mV | ff_hot, 105 C, 1.98 V | extracted blocks |
+| header_offset: PA against PB on one core, 30 samples, 3 sigma | -0.7 to 0.7 mV | -0.052 to 0.050 mV | ff_hot | extracted blocks |
 | dc_nominal: the DC figure at tt without samples | at most 8 mV | 1.625 mV | tt | model |
 | model_shape: held-out points of the stepped runs, both headers | at most 0.02% | 0.0033% | ss_cold | model and extracted blocks |
-| vss1_cross: calibrated at one VSS1, read at the other | at most 8 mV | 2.5 mV | ff_hot | model |
+| vss1_cross: calibrated at one VSS1, read at the other | at most 8 mV | 2.0 mV | ff_hot | model |
 | header_offset_model: fitted PA to PB offset | -0.7 to 0.7 mV | -0.013 mV | tt | model |
-| gray_skew: latest late less earliest early arrival, every Gray bit, both edges | at most 0.2 ns | 0.272 ns, missed (open) | slow library | routed logic |
+| gray_skew: latest late less earliest early arrival, every Gray bit, both edges | at most 0.2 ns | 0.175 ns | slow library | routed logic |
 
-gray_skew is the one row missed, and it stands on the open list with three
-recorded attempts (doc/failures.rst, section 17). The drawn shaper's row,
-shaper_duty (40 to 60%), is refused by `signoff run` because its bench never
-uses the sensed supply, which the shaper does not see, and the locked row
-carries no reason to say so. `make shaper-duty`, part of `make test`, runs
-each corner alone on the extracted shaper instead: 49.07% (tt), 49.24%
-(ss_cold) and 48.79% (ff_hot). `signoff run signoff/guasm_shaper.toml`
-otherwise passes DRC in the kit's KLayout deck and Magic's full rules, LVS
-(10 devices, 4 ports) and extraction, and ends SIGNOFF OPEN on that row.
+Every row is met. The drawn shaper's row, shaper_duty (40 to 60%), is
+judged by `signoff run signoff/guasm_shaper.toml` at every corner on the
+extracted shaper, which also passes DRC in the kit's KLayout deck and
+Magic's full rules, LVS and extraction (SIGNOFF PASS in the same CI run).
+
+The slow library's ring_clk period is the fastest ring of the slow process
+plus 10%: the ring bench on the extracted core at ss, 1.98 V, -40 C with
+res and cap low (crossing run ss_fast_ring, doc/crossings.rst, section 7)
+gives 485.66 MHz, so 534.2 MHz, taken as 1.871 ns. The fast libraries are
+timed at 650 MHz (1.538 ns). At those periods the routed logic of the CI
+run's flow bench has these slacks: setup +0.011 ns and hold +0.126 ns and
+pulse width +0.055 ns at ss_n40C_1v60 (maximum extraction); setup +0.896 ns,
+hold +0.089 ns and pulse width +0.410 ns at ff_n40C_1v76; setup +0.986 ns,
+hold +0.080 ns and pulse width +0.437 ns at ff_n40C_1v95 (minimum
+extraction). A setup row takes the worse of setup and pulse width. The
+Gray bus skew of the same run is 0.175 ns at the slow library (0.061 and
+0.051 ns at the fast ones). The project's goal of 0.1 ns of slow setup
+slack is not reached: each ring counter path from a reset flop through one
+gate leaves 0.01 to 0.05 ns, and it stands on the open list
+(doc/failures.rst, section 21).
 
 The planted faults (ring load unit, header width, Gray decode and the
 core's contact spacing) are each caught by the check they aim at, in the
@@ -95,7 +106,7 @@ Figures printed beside these rows, gating nothing, are listed below.
 
 | Figure | Value | Where | Source |
 | --- | --- | --- | --- |
-| header_offset_nominal: offset without mismatch | -0.0010 to -0.0002 mV | every corner | extracted blocks |
+| header_offset_nominal: offset without mismatch | -0.00002 to 0.0053 mV | every corner | extracted blocks |
 | model_temperature_shape: held-out points at the corner's other temperatures | 0.0078 to 0.0168% | every corner | model and extracted blocks |
 | noise_slow: held stage's input-referred noise, 1 kHz to 250 kHz | 0.062 mV rms (tt), 0.063 (ss_cold) | tt, ss_cold | schematic held stage |
 
@@ -158,7 +169,7 @@ Icarus, Yosys, Magic, netgen, KLayout, signoff and the SKY130 kit under
 | Command | What it does |
 | --- | --- |
 | `make sim` | Builds the d_cosim library of the logic and the GDS of the core and the shaper, and runs the whole circuit at tt on the extracted blocks, printing the calibrated reading (reading_mv) and its error (read_error_mv) |
-| `make test` | Installs numpy, pytest and gdstk, runs the project's tests, then `signoff run` on each configuration in signoff/ and `make shaper-duty` |
+| `make test` | Installs numpy, pytest and gdstk, runs the project's tests, then `signoff run` on each configuration in signoff/ |
 
 `make sim CORNER=ff_hot` runs another corner, `make gds` draws the core and the shaper into
 build/gds, `make plot` redraws its picture, `make crossings` runs the short
@@ -173,42 +184,40 @@ SKY130) describes the IP for its user.
 
 The times below were measured on this machine (8 cores, one thread for each
 ngspice run) in the CI run of section 1, on a clean clone with an empty HOME,
-on 2026-12-24. Bench times are wall times of one run while the other benches
+on 2026-12-25. Bench times are wall times of one run while the other benches
 shared the cores.
 
 | Run | Time |
 | --- | --- |
-| Whole circuit, every block extracted, tt (4.6 us transient) | 10.2 min |
-| Whole circuit, ss_cold | 9.5 min |
-| Whole circuit, ff_hot | 11.4 min |
-| Ring bench, one run (three analog tops, 130 ns) | 112 to 141 s |
-| Model bench, nominal run (fit grid, held-out, VSS1 and temperature points, six steady runs) | 5.4 to 6.9 min; ngspice CPU 291 s (tt), 363 s (ss_cold), 274 s (ff_hot) |
-| Model bench, one mismatch sample | ngspice CPU 18 to 39 s |
-| Header offset bench, one run | 36 to 66 s |
-| Flow bench (OpenROAD flow on 3 threads, then three timing runs) | 17.1 min (detailed route 9.9 min) |
-| `signoff run signoff/guasm.toml`, spec check | 30.2 min |
-| `signoff run signoff/guasm.toml`, the three planted faults | 14.6 min |
+| Whole circuit, every block extracted, tt (4.6 us transient) | 10.0 min |
+| Whole circuit, ss_cold | 9.3 min |
+| Whole circuit, ff_hot | 11.5 min |
+| Ring bench, one run (three analog tops, 130 ns) | 112 to 143 s |
+| Model bench, nominal run (fit grid, held-out, VSS1 and temperature points, six steady runs) | 3.5 to 4.5 min; ngspice CPU 209 s (tt), 235 s (ss_cold), 188 s (ff_hot) |
+| Model bench, one mismatch sample | 17 to 32 s; ngspice CPU 16 to 30 s |
+| Header offset bench, one run | 30 to 45 s |
+| Noise bench | 99 s (tt), 183 s (ss_cold) |
+| Flow bench (OpenROAD flow on 3 threads, then three timing runs) | 7.9 min |
+| `signoff run signoff/guasm.toml`, spec check | 20.2 min |
+| `signoff run signoff/guasm.toml`, the three planted faults | 7.6 min |
 | `signoff run signoff/guasm_core.toml` and `guasm_shaper.toml`, whole | under 2 min each |
-| Whole `.ci/run` | 47.4 min (232 min of user CPU) |
+| Whole `.ci/run` | 30.2 min |
 
 The whole-circuit run allows 25 ps steps at a relative tolerance of 2e-3,
 which gives the read counts of a 10 ps run at the default tolerance at
 every corner in just over half its time, and the ring bench 10 ps steps
 (doc/failures.rst, section 20). Run times move a good deal with what else
 runs: a run beside the other benches took up to 1.8 times as long as alone,
-the flow took 12 to 21 minutes in three CI runs, and the project's CI
-machine ran the previous job 1.7 times as slowly as this one, so that the
-whole-circuit run then passed its 30-minute time-out. Each bench's time-out
-is now about three times the longest run seen here.
+the flow took 8 to 21 minutes in four CI runs, and the project's CI
+machine ran an earlier job 1.7 times as slowly as this one. Each bench's
+time-out is about three times the longest run seen here.
 
-Against the architecture's budgets (section 7) the whole circuit is within
-its 12 minutes a corner, while the flow, the ring, header offset and start-up
-runs and the model bench's nominal run take longer than budgeted. They stand on the open list with the
-figures above.
-
-The job was not timed on 2 cores. Its 232 minutes of CPU make at least 116
-minutes there, not well inside CI's 120-minute limit, and it stands on the
-open list.
+The architecture's budgets (section 7) are set for a job on two cores: 5
+minutes a corner for the whole circuit, 100 s for a nominal model run, 5
+minutes for the flow bench, 25 minutes for the job (15 on 8 cores). Every
+run above the short ones exceeds its budget even on 8 cores, and the job
+was not timed on two cores. These stand on the open list with the figures
+above.
 
 ## 6. Repository
 
