@@ -10,6 +10,7 @@
 #   setup_slack_slow_ns  hold_slack_slow_ns  setup_slack_fast_ns
 #   hold_slack_fast_ns   route_violations    gray_skew_ns
 #
+# and the flip-flops of the synthesised netlist (flops_after_synthesis),
 # and the figures of each library. A setup figure is the worse of the worst
 # setup slack and the worst pulse width or period slack. The fast figures
 # are the worse of the two fast libraries. The Gray skew is the latest late
@@ -174,6 +175,27 @@ def parse_route_metrics(text):
     return value
 
 
+def flop_count(text):
+    """Flip-flops and latches in the synthesised netlist, from Yosys's stat."""
+    cells = re.search(rf"^\s*(\d+)\s+{NUMBER}\s+cells\s*$", text, re.MULTILINE)
+    if not cells:
+        raise ReportError("synthesis statistics have no cell total")
+    flops = 0
+    kinds = 0
+    for line in text[cells.end():].lstrip("\n").splitlines():
+        if not line.strip():
+            break
+        row = re.match(rf"^\s*(\d+)\s+{NUMBER}\s+(sky130_fd_sc_hd__\w+)\s*$", line)
+        if not row:
+            raise ReportError(f"synthesis statistics: garbled cell line '{line}'")
+        if re.match(r"sky130_fd_sc_hd__(df|edf|sdf|dl)", row.group(2)):
+            flops += int(row.group(1))
+            kinds += 1
+    if kinds == 0:
+        raise ReportError("synthesis statistics list no flip-flop")
+    return flops
+
+
 def setup_slack(report):
     return min(report["setup_slack_ns"], report["pulse_width_slack_ns"])
 
@@ -230,7 +252,8 @@ def main():
     base = "sky130hd/guasm_logic/base"
     results = orfs / "results" / base
     logs = orfs / "logs" / base
-    for needed in (results / "6_final.odb", logs / "5_2_route.json"):
+    synth_stat = orfs / "reports" / base / "synth_stat.txt"
+    for needed in (results / "6_final.odb", logs / "5_2_route.json", synth_stat):
         if not needed.is_file():
             raise FlowError(f"the flow left no {needed}")
 
@@ -252,6 +275,7 @@ def main():
     violations = parse_route_metrics((logs / "5_2_route.json").read_text())
     values, sources = figures(reports, violations)
     area = cell_area(logs / "6_report.json")
+    flops = flop_count(synth_stat.read_text())
 
     for name, value in values.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
@@ -261,6 +285,7 @@ def main():
         for name, value in report.items():
             print(f"{library}_{name} = {value:.4f}")
     print(f"cell_area_um2 = {area:.1f}")
+    print(f"flops_after_synthesis = {flops}")
 
 
 def cell_area(path):

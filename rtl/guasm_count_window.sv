@@ -22,7 +22,6 @@ module guasm_count_window (
   logic [15:0] gray_meta;
   logic [15:0] gray_sync;
   logic [15:0] sample;
-  logic [15:0] sample_last;
   logic [15:0] base;
   logic [12:0] remaining;
   logic        running;
@@ -42,18 +41,20 @@ module guasm_count_window (
   // ---------------------------------------------------------------------------
 
   // The Gray word moves one bit per ring edge, so a sample caught during a
-  // change still decodes to the old or the new count.
+  // change still decodes to the old or the new count. still is registered
+  // beside the sample it describes, from the incoming Gray word against the
+  // sample before it in Gray code, so no copy of the old sample is kept.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      gray_meta   <= '0;
-      gray_sync   <= '0;
-      sample      <= '0;
-      sample_last <= '0;
+      gray_meta <= '0;
+      gray_sync <= '0;
+      sample    <= '0;
+      still     <= 1'b1;
     end else begin
-      gray_meta   <= ring_gray;
-      gray_sync   <= gray_meta;
-      sample      <= gray_to_binary(gray_sync);
-      sample_last <= sample;
+      gray_meta <= ring_gray;
+      gray_sync <= gray_meta;
+      sample    <= gray_to_binary(gray_sync);
+      still     <= gray_sync == (sample ^ (sample >> 1));
     end
   end
 
@@ -63,7 +64,6 @@ module guasm_count_window (
   // could do that while running. stalled tells whether the sample stood
   // still anywhere from the window's base to its end, and moving, on the
   // cycle done is high, looks one cycle past the end.
-  assign still  = sample == sample_last;
   assign moving = !still;
 
   // ---------------------------------------------------------------------------

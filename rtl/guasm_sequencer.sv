@@ -16,6 +16,7 @@ module guasm_sequencer (
   input  logic        ring_moving,
   input  logic        ring_stalled,
   input  logic        converter_ready,
+  input  logic        cal_bad,
   output logic        window_start,
   output logic        window_continuous,
   output logic        window_cancel,
@@ -42,15 +43,12 @@ module guasm_sequencer (
   localparam logic [10:0] PIPELINE     = 11'd3;
   localparam logic [10:0] CLEAR_CYCLES = 11'd6;
   localparam logic [10:0] SWAP_CYCLES  = 11'd2;
-  localparam logic [10:0] CHECK_HALF   = 11'd16;
-  localparam logic [10:0] CHECK_CYCLES = 11'd2 * CHECK_HALF;
 
   typedef enum logic [3:0] {
     IDLE,
     CLEAR,
     CAL_SETTLE,
     CAL_WINDOW,
-    CHECK,
     SOLVE,
     SWAP,
     READ_SETTLE,
@@ -76,66 +74,6 @@ module guasm_sequencer (
   logic        ring_stopped;
 
   assign recalibrate_rise = recalibrate && !recalibrate_last;
-
-  // ---------------------------------------------------------------------------
-  //  Calibration count check
-  // ---------------------------------------------------------------------------
-
-  // A segment fails on a zero lower count, an upper count that does not
-  // rise above it, or a step below a 25th of it. The check is a chain of
-  // settling adders, fed with the lower segment for the first half of CHECK
-  // and the upper one for the second. Its counts hold still through CHECK
-  // and the chain settles within 14 cycles, so a verdict is read on the
-  // last cycle of its half.
-  logic        check_upper_segment;
-  logic [15:0] check_lower;
-  logic [15:0] check_upper;
-  logic [16:0] check_difference;
-  logic [18:0] check_step_x5;
-  logic [20:0] check_step_x25;
-  logic [21:0] check_margin;
-  logic        check_flat;
-  logic        check_fault;
-  logic [20:0] unused_check_margin;
-
-  assign check_upper_segment = timer < CHECK_HALF;
-
-  guasm_settling_adder #(.WIDTH(17)) check_step_adder (
-    .clk (clk), .rst_n (rst_n), .a ({1'b0, check_upper}), .b (~{1'b0, check_lower}),
-    .carry_in (1'b1), .sum (check_difference)
-  );
-
-  guasm_settling_adder #(.WIDTH(19)) check_x5_adder (
-    .clk (clk), .rst_n (rst_n), .a ({3'b000, check_difference[15:0]}),
-    .b ({1'b0, check_difference[15:0], 2'b00}), .carry_in (1'b0), .sum (check_step_x5)
-  );
-
-  guasm_settling_adder #(.WIDTH(21)) check_x25_adder (
-    .clk (clk), .rst_n (rst_n), .a ({2'b00, check_step_x5}), .b ({check_step_x5, 2'b00}),
-    .carry_in (1'b0), .sum (check_step_x25)
-  );
-
-  guasm_settling_adder #(.WIDTH(22)) check_margin_adder (
-    .clk (clk), .rst_n (rst_n), .a ({1'b0, check_step_x25}), .b (~{6'd0, check_lower}),
-    .carry_in (1'b1), .sum (check_margin)
-  );
-
-  assign unused_check_margin = check_margin[20:0];
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      check_lower <= '0;
-      check_upper <= '0;
-      check_flat  <= 1'b0;
-      check_fault <= 1'b0;
-    end else begin
-      check_lower <= check_upper_segment ? cal_count_2 : cal_count_1;
-      check_upper <= check_upper_segment ? cal_count_3 : cal_count_2;
-      check_flat  <= check_lower == 16'd0 || check_difference[16]
-                  || check_difference[15:0] == 16'd0;
-      check_fault <= check_flat || check_margin[21];
-    end
-  end
 
   // ---------------------------------------------------------------------------
   //  Next state
@@ -179,14 +117,13 @@ module guasm_sequencer (
 
       // A calibration window in which the ring stood still goes straight to
       // FAULT. Its short count can still rise by C_k/25 a level and pass
-      // CHECK.
+      // the count check.
       CAL_WINDOW:
         if (window_done) begin
           if (ring_stalled) begin
             state_run = FAULT;
           end else if (level == 2'd3) begin
-            state_run = CHECK;
-            timer_run = CHECK_CYCLES - 11'd1;
+            state_run = SOLVE;
           end else begin
             level_run = level + 2'd1;
             state_run = CAL_SETTLE;
@@ -194,16 +131,16 @@ module guasm_sequencer (
           end
         end
 
-      CHECK:
-        if (check_fault && (timer == CHECK_HALF || timer == 11'd0))
-          state_run = FAULT;
-        else if (timer == 11'd0)
-          state_run = SOLVE;
-
+      // The converter checks the three counts from its own quotients once
+      // both segments are solved.
       SOLVE:
         if (converter_ready) begin
-          state_run = SWAP;
-          timer_run = SWAP_CYCLES - 11'd1;
+          if (cal_bad) begin
+            state_run = FAULT;
+          end else begin
+            state_run = SWAP;
+            timer_run = SWAP_CYCLES - 11'd1;
+          end
         end
 
       SWAP:
@@ -273,7 +210,7 @@ module guasm_sequencer (
         clear_run   = timer_run >= 11'd2;
         cal_req_run = level_run;
       end
-      CAL_SETTLE, CAL_WINDOW, CHECK, SOLVE: begin
+      CAL_SETTLE, CAL_WINDOW, SOLVE: begin
         sel_cal_run = 1'b1;
         cal_req_run = level_run;
       end
@@ -302,8 +239,8 @@ module guasm_sequencer (
   // The converter starts on the lower segment once C2 is stored, and on the
   // upper one once C3 is, so only the upper segment's jobs lie between the
   // last window and cal_done. A failed check drops both.
-  assign converter_upper   = state == CHECK || state == SOLVE || state == SWAP
-                           || state == READ_SETTLE || state == READ;
+  assign converter_upper   = state == SOLVE || state == SWAP || state == READ_SETTLE
+                           || state == READ;
   assign converter_active  = converter_upper || (level == 2'd3
                            && (state == CAL_SETTLE || state == CAL_WINDOW));
 

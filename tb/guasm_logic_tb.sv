@@ -930,7 +930,7 @@ module guasm_logic_tb;
     // left to the logic. Icarus takes an enumerated variable a bit at a time.
     missed = 0;
     detail = "";
-    for (int code = 10; code < 16; code++) begin
+    for (int code = 9; code < 16; code++) begin
       take_reading();
       from_readings = readings;
       forced_state  = code;
@@ -960,7 +960,7 @@ module guasm_logic_tb;
       @(negedge clk) recalibrate = 1'b0;
       wait_calibration();
     end
-    check(missed == 0, "unused_state_to_fault", $sformatf("%0d of 6 codes not held in FAULT%s", missed, detail));
+    check(missed == 0, "unused_state_to_fault", $sformatf("%0d of 7 codes not held in FAULT%s", missed, detail));
 
     // Clamp at zero: the model far below the range, then the stand-in
     apply(0.90);

@@ -184,3 +184,37 @@ def test_failed_run_prints_no_figure(tmp_path):
     assert done.returncode != 0
     assert done.stdout == ""
     assert "flow failed" in done.stderr
+
+
+# Flops of cases/flow/synth_stat.txt, counted by hand: 977 dfrtp_1, 3 dfstp_1
+# and 16 dfxtp_1, among 5624 cells.
+def synth_stat():
+    return (CASES / "synth_stat.txt").read_text()
+
+
+def test_flop_count_known_answer():
+    assert run_flow.flop_count(synth_stat()) == 996
+
+
+def test_flop_count_each_kind():
+    text = synth_stat().replace("sky130_fd_sc_hd__dfstp_1", "sky130_fd_sc_hd__nand2_4")
+    assert run_flow.flop_count(text) == 993
+
+
+def test_flop_count_without_total_fails():
+    text = synth_stat().replace(" cells\n", " things\n")
+    with pytest.raises(run_flow.ReportError, match="cell total"):
+        run_flow.flop_count(text)
+
+
+def test_flop_count_without_flops_fails():
+    text = "\n".join(line for line in synth_stat().splitlines()
+                     if "__df" not in line)
+    with pytest.raises(run_flow.ReportError, match="no flip-flop"):
+        run_flow.flop_count(text)
+
+
+def test_flop_count_garbled_row_fails():
+    text = synth_stat().replace("977 2.44E+04   sky130_fd_sc_hd__dfrtp_1", "977 2.44E+04")
+    with pytest.raises(run_flow.ReportError, match="garbled"):
+        run_flow.flop_count(text)
