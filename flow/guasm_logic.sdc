@@ -136,3 +136,44 @@ set_max_delay -ignore_clock_latency $gray_path_max -from $gray_launch -to $gray_
 # bind and one clk period bounds its arrival.
 set_max_delay $clk_period -ignore_clock_latency -from $clear_launch -to $ring_clocks
 set_false_path -hold -from $clear_launch -to $ring_clocks
+
+# ------------------------------------------------------------------------------
+# Multicycle paths
+# ------------------------------------------------------------------------------
+
+# Each pattern must find cells, or a renamed register would silently drop its
+# exception.
+proc multicycle_cells {args} {
+  set cells {}
+  foreach pattern $args {
+    set found [get_cells -quiet $pattern]
+    if {[llength $found] == 0} {
+      error "multicycle path cells not found: $pattern"
+    }
+    lappend cells {*}$found
+  }
+  return $cells
+}
+
+set divider_operands [multicycle_cells {sequencer.cal_count_*} {sequencer.cal_length*}]
+set divider_word     [multicycle_cells {converter.sum_1*} {converter.carry_1*}]
+set lanes            [multicycle_cells {converter.sum_*} {converter.carry_*}]
+set slopes           [multicycle_cells {converter.slope_*}]
+set reading          [multicycle_cells {converter.reading[*}]
+
+# Count steps, 45 x C2 and 45 x Wc into the divider. The counts and Wc are
+# stored while no job selects them, and C3, the latest, is stored as the
+# upper jobs are released, four cycles before an upper job's first trial.
+set_multicycle_path -setup 4 -from $divider_operands -to $divider_word
+set_multicycle_path -hold  3 -from $divider_operands -to $divider_word
+
+# Both levels and their comparison into the reading. The merged lane words
+# hold still from MERGE until ROUND takes the reading six cycles later.
+set_multicycle_path -setup 6 -from $lanes -to $reading
+set_multicycle_path -hold  5 -from $lanes -to $reading
+
+# Slope comparison into the reading. A reading starts only once every job
+# is solved, so the slopes hold still from its start, and at least the six
+# cycles of the levels pass before ROUND.
+set_multicycle_path -setup 6 -from $slopes -to $reading
+set_multicycle_path -hold  5 -from $slopes -to $reading

@@ -17,6 +17,7 @@ module guasm_converter (
   input  logic [15:0] count,
   input  logic [12:0] count_length,
   output logic        ready,
+  output logic        cal_bad,
   output logic [14:0] reading,
   output logic        reading_valid
 );
@@ -43,53 +44,66 @@ module guasm_converter (
   localparam logic [2:0] SLOPE_1  = 3'd3;
   localparam logic [2:0] SLOPE_2  = 3'd4;
 
-  localparam logic [1:0] SIZE_OFFSET = 2'd0;
-  localparam logic [1:0] SIZE_SLOPE  = 2'd1;
-  localparam logic [1:0] SIZE_RATIO  = 2'd2;
-
-  // Cycles from a job's choice to the divider's start, and from the merge
-  // of the lanes to a settled level comparison
-  localparam logic [2:0] PREPARE_CYCLES = 3'd2;
-  localparam logic [2:0] SETTLE_CYCLES  = 3'd5;
+  // Cycles a job waits before the divider's load, and a reading waits
+  // between MERGE and ROUND
+  localparam logic [5:0] PREPARE_CYCLES = 6'd2;
+  localparam logic [5:0] SETTLE_CYCLES  = 6'd5;
 
   typedef enum logic [2:0] {
     IDLE,
     PREPARE,
     DIVIDE,
+    STORE,
     MULTIPLY,
     MERGE,
     SETTLE,
     ROUND
   } state_t;
 
+  // Synthesis keeps the binary code, three flops where one-hot takes eight
+  (* fsm_encoding = "none" *)
   state_t      state;
   logic [2:0]  job;
-  logic [2:0]  step;
+  logic [5:0]  step;
   logic [4:0]  solved;
   logic        length_stale;
-  logic [12:0] solve_length;
   logic [12:0] ratio_length;
-  logic [41:0] ratio;
-  logic        ratio_overflow;
   logic [27:0] slope_1;
   logic [27:0] slope_2;
   logic [17:0] offset_1;
   logic [17:0] offset_2;
-  logic [15:0] multiplier;
-  logic        divide_start;
-  logic        divide_done;
+
+  // ---------------------------------------------------------------------------
+  //  Lane registers
+  // ---------------------------------------------------------------------------
+
+  // Jobs and readings never overlap, because a reading waits for every job
+  // to be solved. Between readings the first lane holds the divider and the
+  // second the ratio, which only the slope jobs read.
+  logic [29:0] sum_1;
+  logic [29:0] sum_2;
+  logic [29:0] carry_1;
+  logic [29:0] carry_2;
+
   logic        divide_overflow;
-  logic [41:0] quotient;
+  logic [15:0] remainder;
+  logic [42:0] shifter;
+  logic        ratio_overflow;
+  logic [41:0] ratio;
+  logic [16:0] unused_lane_2;
+
+  assign {divide_overflow, remainder, shifter}  = {carry_1, sum_1};
+  assign {unused_lane_2, ratio_overflow, ratio} = {carry_2, sum_2};
 
   // ---------------------------------------------------------------------------
   //  Divider operands
   // ---------------------------------------------------------------------------
 
-  // The operands come from settling adders on counts and lengths that hold
-  // still. Wc and C2 are stored while the converter is inactive, and the
-  // ratio is always its first job, so 45 * Wc and 45 * C2 have settled long
-  // before a job takes them. C3 is stored as the upper jobs are released,
-  // so every job waits PREPARE_CYCLES for the count steps to settle. 5 * C2
+  // Plain adders on counts and lengths that hold still, timed as multicycle
+  // paths. Wc is stored while the converter is inactive and C2 as it becomes
+  // active, and the ratio, always the first job, takes no count. C3 is
+  // stored as the upper jobs are released, and an upper job's first trial
+  // comes four cycles later. 5 * C2
   // keeps 18 bits, which is exact while C2 is below 52429 (a 1.80 V ring
   // under 640 MHz in the longest window).
   logic [15:0] count_step_1;
@@ -99,85 +113,79 @@ module guasm_converter (
   logic [17:0] count_x5;
   logic [21:0] count_x45;
 
-  guasm_settling_adder #(.WIDTH(16)) step_1_adder (
-    .clk (clk), .rst_n (rst_n), .a (cal_count_2), .b (~cal_count_1), .carry_in (1'b1),
-    .sum (count_step_1)
-  );
+  assign count_step_1 = cal_count_2 - cal_count_1;
+  assign count_step_2 = cal_count_3 - cal_count_2;
+  assign length_x5    = {3'b000, cal_length} + {1'b0, cal_length, 2'b00};
+  assign length_x45   = {3'b000, length_x5} + {length_x5, 3'b000};
+  assign count_x5     = {2'b00, cal_count_2} + {cal_count_2, 2'b00};
+  assign count_x45    = {4'b0000, count_x5} + {1'b0, count_x5, 3'b000};
 
-  guasm_settling_adder #(.WIDTH(16)) step_2_adder (
-    .clk (clk), .rst_n (rst_n), .a (cal_count_3), .b (~cal_count_2), .carry_in (1'b1),
-    .sum (count_step_2)
-  );
-
-  guasm_settling_adder #(.WIDTH(16)) length_x5_adder (
-    .clk (clk), .rst_n (rst_n), .a ({3'b000, cal_length}), .b ({1'b0, cal_length, 2'b00}),
-    .carry_in (1'b0), .sum (length_x5)
-  );
-
-  guasm_settling_adder #(.WIDTH(19)) length_x45_adder (
-    .clk (clk), .rst_n (rst_n), .a ({3'b000, length_x5}), .b ({length_x5, 3'b000}),
-    .carry_in (1'b0), .sum (length_x45)
-  );
-
-  guasm_settling_adder #(.WIDTH(18)) count_x5_adder (
-    .clk (clk), .rst_n (rst_n), .a ({2'b00, cal_count_2}), .b ({cal_count_2, 2'b00}),
-    .carry_in (1'b0), .sum (count_x5)
-  );
-
-  guasm_settling_adder #(.WIDTH(22)) count_x45_adder (
-    .clk (clk), .rst_n (rst_n), .a ({4'b0000, count_x5}), .b ({1'b0, count_x5, 3'b000}),
-    .carry_in (1'b0), .sum (count_x45)
-  );
-
-  logic [41:0] dividend;
+  // Only the quotient bits that are kept are computed. The dividend above
+  // them (the head) is the first remainder, and the quotient has overflowed
+  // exactly when the head is not below the divisor, so a zero divisor always
+  // overflows. Every head here fits 16 bits.
+  logic [15:0] head;
+  logic [41:0] tail;
   logic [15:0] divisor;
-  logic [1:0]  divide_size;
+  logic [5:0]  quotient_bits;
 
   always_comb begin
     case (job)
       RATIO: begin
-        dividend    = {length_x45, 23'd0};
-        divisor     = {3'b000, solve_length};
-        divide_size = SIZE_RATIO;
+        head          = '0;
+        tail          = {length_x45, 23'd0};
+        divisor       = {3'b000, ratio_length};
+        quotient_bits = 6'd42;
       end
       SLOPE_1, SLOPE_2: begin
-        dividend    = ratio;
-        divisor     = (job == SLOPE_2) ? count_step_2 : count_step_1;
-        divide_size = SIZE_SLOPE;
+        head          = {2'b00, ratio[41:28]};
+        tail          = {ratio[27:0], 14'd0};
+        divisor       = (job == SLOPE_2) ? count_step_2 : count_step_1;
+        quotient_bits = 6'd28;
       end
       default: begin
-        dividend    = {13'd0, count_x45, 7'd0};
-        divisor     = (job == OFFSET_2) ? count_step_2 : count_step_1;
-        divide_size = SIZE_OFFSET;
+        head          = {5'd0, count_x45[21:11]};
+        tail          = {count_x45[10:0], 31'd0};
+        divisor       = (job == OFFSET_2) ? count_step_2 : count_step_1;
+        quotient_bits = 6'd18;
       end
     endcase
   end
 
-  guasm_divider divider (
-    .clk      (clk),
-    .rst_n    (rst_n),
-    .start    (divide_start),
-    .size     (divide_size),
-    .dividend (dividend),
-    .divisor  (divisor),
-    .done     (divide_done),
-    .overflow (divide_overflow),
-    .quotient (quotient)
-  );
+  // ---------------------------------------------------------------------------
+  //  Divider
+  // ---------------------------------------------------------------------------
+
+  // Restoring division, one quotient bit a cycle. The shift register holds
+  // the head's low bit above the rest of the dividend, so the first trial
+  // tries the head itself and gives the overflow test. Every later trial
+  // tries the remainder shifted up by one dividend bit and keeps the
+  // difference if it fits. The dividend shifts out of the top as the
+  // quotient shifts in at the bottom.
+  logic [16:0] trial;
+  logic [15:0] difference;
+  logic        borrow;
+  logic        unused_difference_msb;
+  logic        first_trial;
+  logic [41:0] quotient;
+
+  assign trial       = {remainder, shifter[42]};
+  assign first_trial = step == quotient_bits;
+  assign quotient    = shifter[41:0];
+  assign {borrow, unused_difference_msb, difference} = {1'b0, trial} - {2'b00, divisor};
 
   // ---------------------------------------------------------------------------
   //  Multiplier lanes
   // ---------------------------------------------------------------------------
 
   // Each lane holds floor(N * slope / 2^j) as a sum and a carry word and
-  // takes two multiplier bits a cycle. A step adds the slope in a row of
-  // full adders and halves the result. The sum word's low bit is the only
-  // one shifted out, so the floor stays exact without a carry chain. The
-  // words are 30 bits wide because they also hold the merged level.
-  logic [29:0] sum_1;
-  logic [29:0] sum_2;
-  logic [29:0] carry_1;
-  logic [29:0] carry_2;
+  // takes two bits of N a cycle. A step adds the slope in a row of full
+  // adders and halves the result. The sum word's low bit is the only one
+  // shifted out, so the floor stays exact without a carry chain. The words
+  // are 30 bits wide because they also hold the merged level. N holds still
+  // until the next read window ends, at least 17 cycles after convert, so
+  // its bits are taken in place by step.
+  logic [1:0]  multiplier;
   logic [27:0] half_sum_1;
   logic [27:0] half_sum_2;
   logic [27:0] half_carry_1;
@@ -197,6 +205,8 @@ module guasm_converter (
     return {half_bits, carries};
   endfunction
 
+  assign multiplier = count[{3'd7 - step[2:0], 1'b0} +: 2];
+
   assign {half_sum_1, half_carry_1} = halve(sum_1[27:0], carry_1[27:0], multiplier[0] ? slope_1 : '0);
   assign {half_sum_2, half_carry_2} = halve(sum_2[27:0], carry_2[27:0], multiplier[0] ? slope_2 : '0);
   assign {next_sum_1, next_carry_1} = halve(half_sum_1, half_carry_1, multiplier[1] ? slope_1 : '0);
@@ -208,11 +218,10 @@ module guasm_converter (
 
   // level = excess + MIDSCALE = sum + carry + ~offset + MIDSCALE + 1, modulo
   // 2^30. MERGE reduces the four terms to two words in two rows of full
-  // adders, and settling adders then form both levels, compare them and
-  // compare the slopes. Comparing levels orders the excesses exactly, since
-  // neither overflows. The levels settle four cycles after MERGE and their
-  // difference one cycle later, because each chunk of the difference follows
-  // the same chunk of the levels.
+  // adders. The levels, their comparison and the slope comparison are plain
+  // adders timed as multicycle paths, since the merged words and the slopes
+  // hold still until the reading is taken. Comparing levels orders the
+  // excesses exactly, since neither overflows.
   function automatic logic [59:0] compress(input logic [29:0] x,
                                            input logic [29:0] y,
                                            input logic [29:0] z);
@@ -237,41 +246,19 @@ module guasm_converter (
 
   logic [29:0] level_1;
   logic [29:0] level_2;
-  logic [30:0] level_difference;
-  logic [28:0] slope_difference;
   logic        first_smaller;
   logic        lower_steeper;
   logic [29:0] level;
   logic [14:0] limited;
   logic [1:0]  unused_fraction;
-  logic [29:0] unused_level_difference;
-  logic [27:0] unused_slope_difference;
 
-  guasm_settling_adder #(.WIDTH(30)) level_1_adder (
-    .clk (clk), .rst_n (rst_n), .a (sum_1), .b (carry_1), .carry_in (1'b0), .sum (level_1)
-  );
-
-  guasm_settling_adder #(.WIDTH(30)) level_2_adder (
-    .clk (clk), .rst_n (rst_n), .a (sum_2), .b (carry_2), .carry_in (1'b0), .sum (level_2)
-  );
-
-  guasm_settling_adder #(.WIDTH(31)) level_comparator (
-    .clk (clk), .rst_n (rst_n), .a ({level_1[29], level_1}), .b (~{level_2[29], level_2}),
-    .carry_in (1'b1), .sum (level_difference)
-  );
-
-  guasm_settling_adder #(.WIDTH(29)) slope_comparator (
-    .clk (clk), .rst_n (rst_n), .a ({1'b0, slope_1}), .b (~{1'b0, slope_2}), .carry_in (1'b1),
-    .sum (slope_difference)
-  );
-
-  assign first_smaller = level_difference[30];
-  assign lower_steeper = !slope_difference[28];
+  assign level_1       = sum_1 + carry_1;
+  assign level_2       = sum_2 + carry_2;
+  assign first_smaller = $signed(level_1) < $signed(level_2);
+  assign lower_steeper = slope_1 >= slope_2;
   assign level         = (lower_steeper == first_smaller) ? level_1 : level_2;
 
-  assign unused_fraction         = level[1:0];
-  assign unused_level_difference = level_difference[29:0];
-  assign unused_slope_difference = slope_difference[27:0];
+  assign unused_fraction = level[1:0];
 
   always_comb begin
     if (level[29])
@@ -281,6 +268,23 @@ module guasm_converter (
     else
       limited = level[16:2];
   end
+
+  // ---------------------------------------------------------------------------
+  //  Calibration check
+  // ---------------------------------------------------------------------------
+
+  // A segment fails on a zero lower count, an upper count that does not
+  // rise above it, or a step below a 25th of its lower count. While C2 is
+  // below 52429, where the offsets are exact, the last is exactly an offset
+  // above 26 * 5760 on the lower segment and 25 * 5760 on the upper one,
+  // and an overflowed offset fails too. The offsets are valid while ready
+  // is high.
+  localparam logic [17:0] OFFSET_1_LIMIT = 18'd149760;
+  localparam logic [17:0] OFFSET_2_LIMIT = 18'd144000;
+
+  assign cal_bad = cal_count_1 == '0 || cal_count_2 == '0
+                || cal_count_2 <= cal_count_1 || cal_count_3 <= cal_count_2
+                || offset_1 > OFFSET_1_LIMIT || offset_2 > OFFSET_2_LIMIT;
 
   // ---------------------------------------------------------------------------
   //  Control
@@ -317,29 +321,23 @@ module guasm_converter (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state          <= IDLE;
-      job            <= RATIO;
-      step           <= '0;
-      solved         <= '0;
-      length_stale   <= 1'b0;
-      solve_length   <= '0;
-      ratio_length   <= '0;
-      ratio          <= '0;
-      ratio_overflow <= 1'b0;
-      slope_1        <= '0;
-      slope_2        <= '0;
-      offset_1       <= '0;
-      offset_2       <= '0;
-      divide_start   <= 1'b0;
-      multiplier     <= '0;
-      sum_1          <= '0;
-      sum_2          <= '0;
-      carry_1        <= '0;
-      carry_2        <= '0;
-      reading        <= '0;
-      reading_valid  <= 1'b0;
+      state         <= IDLE;
+      job           <= RATIO;
+      step          <= '0;
+      solved        <= '0;
+      length_stale  <= 1'b0;
+      ratio_length  <= '0;
+      slope_1       <= '0;
+      slope_2       <= '0;
+      offset_1      <= '0;
+      offset_2      <= '0;
+      sum_1         <= '0;
+      sum_2         <= '0;
+      carry_1       <= '0;
+      carry_2       <= '0;
+      reading       <= '0;
+      reading_valid <= 1'b0;
     end else begin
-      divide_start  <= 1'b0;
       reading_valid <= 1'b0;
       length_stale  <= solved[RATIO] && ratio_length != read_length;
 
@@ -350,59 +348,64 @@ module guasm_converter (
         case (state)
           IDLE: begin
             if (accept) begin
-              multiplier <= count;
-              sum_1      <= '0;
-              sum_2      <= '0;
-              carry_1    <= '0;
-              carry_2    <= '0;
-              step       <= 3'd7;
-              state      <= MULTIPLY;
+              sum_1   <= '0;
+              sum_2   <= '0;
+              carry_1 <= '0;
+              carry_2 <= '0;
+              step    <= 6'd7;
+              state   <= MULTIPLY;
             end else if (length_stale) begin
               solved[RATIO]   <= 1'b0;
               solved[SLOPE_1] <= 1'b0;
               solved[SLOPE_2] <= 1'b0;
             end else if (|pending) begin
-              job          <= next_job;
-              solve_length <= read_length;
-              step         <= PREPARE_CYCLES - 3'd1;
-              state        <= PREPARE;
+              job   <= next_job;
+              step  <= PREPARE_CYCLES - 6'd1;
+              state <= PREPARE;
+              if (next_job == RATIO)
+                ratio_length <= read_length;
             end
           end
 
           PREPARE: begin
-            step <= step - 3'd1;
-            if (step == 3'd0) begin
-              divide_start <= 1'b1;
-              state        <= DIVIDE;
+            step <= step - 6'd1;
+            if (step == '0) begin
+              {carry_1, sum_1} <= {1'b0, {1'b0, head[15:1]}, {head[0], tail}};
+              step             <= quotient_bits;
+              state            <= DIVIDE;
             end
           end
 
+          // A kept difference is below the divisor, so it fits the
+          // remainder unless the quotient has overflowed.
           DIVIDE: begin
-            if (divide_done) begin
-              case (job)
-                OFFSET_1: offset_1 <= divide_overflow ? OFFSET_MAX : quotient[17:0];
-                OFFSET_2: offset_2 <= divide_overflow ? OFFSET_MAX : quotient[17:0];
-                RATIO: begin
-                  ratio          <= quotient;
-                  ratio_overflow <= divide_overflow;
-                  ratio_length   <= solve_length;
-                end
-                SLOPE_1: slope_1 <= (divide_overflow || ratio_overflow) ? '1 : quotient[27:0];
-                default: slope_2 <= (divide_overflow || ratio_overflow) ? '1 : quotient[27:0];
-              endcase
-              solved[job] <= 1'b1;
-              state       <= IDLE;
-            end
+            {carry_1, sum_1} <= {first_trial ? !borrow : divide_overflow,
+                                 borrow ? trial[15:0] : difference,
+                                 shifter[41:0], !borrow};
+            step <= step - 6'd1;
+            if (step == '0)
+              state <= STORE;
+          end
+
+          STORE: begin
+            case (job)
+              OFFSET_1: offset_1 <= divide_overflow ? OFFSET_MAX : quotient[17:0];
+              OFFSET_2: offset_2 <= divide_overflow ? OFFSET_MAX : quotient[17:0];
+              RATIO:    {carry_2, sum_2} <= {17'd0, divide_overflow, quotient};
+              SLOPE_1:  slope_1 <= (divide_overflow || ratio_overflow) ? '1 : quotient[27:0];
+              default:  slope_2 <= (divide_overflow || ratio_overflow) ? '1 : quotient[27:0];
+            endcase
+            solved[job] <= 1'b1;
+            state       <= IDLE;
           end
 
           MULTIPLY: begin
-            sum_1      <= {2'b00, next_sum_1};
-            sum_2      <= {2'b00, next_sum_2};
-            carry_1    <= {2'b00, next_carry_1};
-            carry_2    <= {2'b00, next_carry_2};
-            multiplier <= {2'b00, multiplier[15:2]};
-            step       <= step - 3'd1;
-            if (step == 3'd0)
+            sum_1   <= {2'b00, next_sum_1};
+            sum_2   <= {2'b00, next_sum_2};
+            carry_1 <= {2'b00, next_carry_1};
+            carry_2 <= {2'b00, next_carry_2};
+            step    <= step - 6'd1;
+            if (step == '0)
               state <= MERGE;
           end
 
@@ -411,13 +414,13 @@ module guasm_converter (
             sum_2   <= merged_sum_2;
             carry_1 <= merged_carry_1;
             carry_2 <= merged_carry_2;
-            step    <= SETTLE_CYCLES - 3'd1;
+            step    <= SETTLE_CYCLES - 6'd1;
             state   <= SETTLE;
           end
 
           SETTLE: begin
-            step <= step - 3'd1;
-            if (step == 3'd0)
+            step <= step - 6'd1;
+            if (step == '0)
               state <= ROUND;
           end
 
@@ -426,8 +429,6 @@ module guasm_converter (
             reading_valid <= 1'b1;
             state         <= IDLE;
           end
-
-          default: state <= IDLE;
         endcase
       end
     end

@@ -40,6 +40,7 @@ module guasm_logic (
   logic        converter_active;
   logic        converter_upper;
   logic        converter_ready;
+  logic        cal_bad;
   logic        convert;
   logic [15:0] cal_count_1;
   logic [15:0] cal_count_2;
@@ -144,6 +145,7 @@ module guasm_logic (
     .count         (count),
     .count_length  (count_length),
     .ready         (converter_ready),
+    .cal_bad       (cal_bad),
     .reading       (reading),
     .reading_valid (reading_valid)
   );

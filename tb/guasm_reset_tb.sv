@@ -127,20 +127,10 @@ module guasm_reset_tb;
   `DEPOSIT(adder.chunk[chunk_index].part, index) \
   `DEPOSIT(adder.chunk[chunk_index].carried.carry_out, index)
 
-`define DEPOSIT_ADDER_2(adder, index) \
-  `DEPOSIT_CHUNK(adder, 0, index) \
-  `DEPOSIT(adder.chunk[1].part, index)
-
 `define DEPOSIT_ADDER_3(adder, index) \
   `DEPOSIT_CHUNK(adder, 0, index) \
   `DEPOSIT_CHUNK(adder, 1, index) \
   `DEPOSIT(adder.chunk[2].part, index)
-
-`define DEPOSIT_ADDER_4(adder, index) \
-  `DEPOSIT_CHUNK(adder, 0, index) \
-  `DEPOSIT_CHUNK(adder, 1, index) \
-  `DEPOSIT_CHUNK(adder, 2, index) \
-  `DEPOSIT(adder.chunk[3].part, index)
 
   task automatic deposit_registers(input deposit_t mode);
     deposit_mode = mode;
@@ -218,50 +208,23 @@ module guasm_reset_tb;
     `DEPOSIT(dut.converter.step, 42)
     `DEPOSIT(dut.converter.solved, 43)
     `DEPOSIT(dut.converter.length_stale, 44)
-    `DEPOSIT(dut.converter.solve_length, 45)
     `DEPOSIT(dut.converter.ratio_length, 46)
-    `DEPOSIT(dut.converter.ratio, 47)
-    `DEPOSIT(dut.converter.ratio_overflow, 48)
     `DEPOSIT(dut.converter.slope_1, 49)
     `DEPOSIT(dut.converter.slope_2, 50)
     `DEPOSIT(dut.converter.offset_1, 51)
     `DEPOSIT(dut.converter.offset_2, 52)
-    `DEPOSIT(dut.converter.divide_start, 53)
-    `DEPOSIT(dut.converter.multiplier, 54)
     `DEPOSIT(dut.converter.sum_1, 55)
     `DEPOSIT(dut.converter.sum_2, 56)
     `DEPOSIT(dut.converter.carry_1, 57)
     `DEPOSIT(dut.converter.carry_2, 58)
     `DEPOSIT(dut.converter.reading, 59)
     `DEPOSIT(dut.converter.reading_valid, 60)
-    `DEPOSIT_ADDER_2(dut.converter.step_1_adder, 61)
-    `DEPOSIT_ADDER_2(dut.converter.step_2_adder, 62)
-    `DEPOSIT_ADDER_2(dut.converter.length_x5_adder, 63)
-    `DEPOSIT_ADDER_3(dut.converter.length_x45_adder, 64)
-    `DEPOSIT_ADDER_3(dut.converter.count_x5_adder, 65)
-    `DEPOSIT_ADDER_3(dut.converter.count_x45_adder, 66)
-    `DEPOSIT_ADDER_4(dut.converter.level_1_adder, 67)
-    `DEPOSIT_ADDER_4(dut.converter.level_2_adder, 68)
-    `DEPOSIT_ADDER_4(dut.converter.level_comparator, 69)
-    `DEPOSIT_ADDER_4(dut.converter.slope_comparator, 70)
-
-    `DEPOSIT(dut.converter.divider.busy, 71)
-    `DEPOSIT(dut.converter.divider.first, 72)
-    `DEPOSIT(dut.converter.divider.step, 73)
-    `DEPOSIT(dut.converter.divider.remainder, 74)
-    `DEPOSIT(dut.converter.divider.head_high, 75)
-    `DEPOSIT(dut.converter.divider.divisor_held, 76)
-    `DEPOSIT(dut.converter.divider.shifter, 77)
-    `DEPOSIT(dut.converter.divider.overflow, 78)
-    `DEPOSIT(dut.converter.divider.done, 79)
   endtask
 
 `undef DEPOSIT
 `undef DEPOSIT_BIT
 `undef DEPOSIT_CHUNK
-`undef DEPOSIT_ADDER_2
 `undef DEPOSIT_ADDER_3
-`undef DEPOSIT_ADDER_4
 
   // Run with +deposit_check, the bench deposits the pattern at time zero,
   // while every variable is still unknown, and dumps the whole design. The

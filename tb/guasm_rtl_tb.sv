@@ -169,6 +169,111 @@ module guasm_rtl_tb;
     if (reading_valid && since_window > worst_latency) worst_latency = since_window;
   end
 
+  // Multicycle operands
+  // flow/guasm_logic.sdc gives each of these paths N cycles, so every
+  // operand that a capture uses must have held its value for the N cycles
+  // before it. Ages are taken at the clock edge, before it updates anything.
+  localparam int DIVIDER_CYCLES = 4;
+  localparam int READING_CYCLES = 6;
+
+  // Converter state and job codes
+  localparam logic [2:0] STATE_PREPARE = 3'd1;
+  localparam logic [2:0] STATE_DIVIDE  = 3'd2;
+  localparam logic [2:0] STATE_ROUND   = 3'd7;
+  localparam logic [2:0] JOB_OFFSET_1  = 3'd0;
+  localparam logic [2:0] JOB_OFFSET_2  = 3'd1;
+  localparam logic [2:0] JOB_RATIO     = 3'd2;
+  localparam logic [2:0] JOB_SLOPE_1   = 3'd3;
+  localparam logic [2:0] JOB_SLOPE_2   = 3'd4;
+
+  localparam int C1       = 0;
+  localparam int C2       = 1;
+  localparam int C3       = 2;
+  localparam int WC       = 3;
+  localparam int SUM_1    = 4;
+  localparam int SUM_2    = 5;
+  localparam int CARRY_1  = 6;
+  localparam int CARRY_2  = 7;
+  localparam int SLOPE_1  = 8;
+  localparam int SLOPE_2  = 9;
+  localparam int OPERANDS = 10;
+
+  logic [29:0] operand_value [OPERANDS];
+  logic [29:0] operand_last  [OPERANDS];
+  int          operand_age   [OPERANDS];
+  int divider_captures = 0, divider_early = 0;
+  int lane_captures = 0, lane_early = 0;
+  int slope_captures = 0, slope_early = 0;
+
+  function automatic bit young(input int index, input int cycles);
+    return operand_age[index] < cycles;
+  endfunction
+
+  always @(posedge clk) begin : multicycle_watch
+    logic [2:0] state, job;
+    logic lower_job, upper_job;
+    state     = dut.converter.state;
+    job       = dut.converter.job;
+    lower_job = job == JOB_OFFSET_1 || job == JOB_SLOPE_1;
+    upper_job = job == JOB_OFFSET_2 || job == JOB_SLOPE_2;
+
+    operand_value[C1]       = dut.cal_count_1;
+    operand_value[C2]       = dut.cal_count_2;
+    operand_value[C3]       = dut.cal_count_3;
+    operand_value[WC]       = dut.cal_length;
+    operand_value[SUM_1]    = dut.converter.sum_1;
+    operand_value[SUM_2]    = dut.converter.sum_2;
+    operand_value[CARRY_1]  = dut.converter.carry_1;
+    operand_value[CARRY_2]  = dut.converter.carry_2;
+    operand_value[SLOPE_1]  = dut.converter.slope_1;
+    operand_value[SLOPE_2]  = dut.converter.slope_2;
+    for (int i = 0; i < OPERANDS; i++) begin
+      if (operand_value[i] !== operand_last[i]) operand_age[i] = 1;
+      else operand_age[i]++;
+      operand_last[i] = operand_value[i];
+    end
+
+    // Divider load takes the dividend, each trial the divisor
+    if (state == STATE_PREPARE && dut.converter.step == 0) begin
+      divider_captures++;
+      if ((job == JOB_RATIO && young(WC, DIVIDER_CYCLES))
+          || ((job == JOB_OFFSET_1 || job == JOB_OFFSET_2) && young(C2, DIVIDER_CYCLES)))
+        divider_early++;
+    end
+    if (state == STATE_DIVIDE) begin
+      divider_captures++;
+      if ((lower_job && (young(C1, DIVIDER_CYCLES) || young(C2, DIVIDER_CYCLES)))
+          || (upper_job && (young(C2, DIVIDER_CYCLES) || young(C3, DIVIDER_CYCLES))))
+        divider_early++;
+    end
+
+    // Reading taken from the levels and the slope comparison
+    if (state == STATE_ROUND) begin
+      lane_captures++;
+      slope_captures++;
+      if (young(SUM_1, READING_CYCLES) || young(SUM_2, READING_CYCLES)
+          || young(CARRY_1, READING_CYCLES) || young(CARRY_2, READING_CYCLES))
+        lane_early++;
+      if (young(SLOPE_1, READING_CYCLES) || young(SLOPE_2, READING_CYCLES))
+        slope_early++;
+    end
+  end
+
+  task automatic report_multicycle();
+    $display("divider captures %0d, %0d with an operand held under %0d cycles",
+             divider_captures, divider_early, DIVIDER_CYCLES);
+    check(divider_captures > 0 && divider_early == 0, "divider operands hold still");
+    $display("readings taken %0d, %0d with a lane word held under %0d cycles, %0d with a slope",
+             lane_captures, lane_early, READING_CYCLES, slope_early);
+    check(lane_captures > 0 && lane_early == 0, "merged lane words hold still");
+    check(slope_captures > 0 && slope_early == 0, "slopes hold still");
+  endtask
+
+  task automatic finish_run();
+    $display("%s: %0d failures", errors == 0 ? "ALL PASS" : "FAILED", errors);
+    $finish;
+  endtask
+
   // Calibration time from reset release, bounded by the windows, the
   // settles and 1 us for clearing, the pipeline, the check and the divider
   realtime reset_release = 0, cal_done_rise = 0;
@@ -224,6 +329,12 @@ module guasm_rtl_tb;
     $display("reading %0d (%.3f mV), one count %.3f mV", reading, reading / 8.0, count_mv);
     check(n_readings >= 4, "readings arrive");
     check((reading / 8.0 - 1700.0) <= count_mv && (1700.0 - reading / 8.0) <= count_mv, "1.70 V within one count");
+
+    // Multicycle checks alone, for the planted multicycle bugs
+    if ($test$plusargs("multicycle_only")) begin
+      report_multicycle();
+      finish_run();
+    end
 
     // ---- one strobe a read window
     r0 = n_readings; w0 = n_windows;
@@ -370,7 +481,7 @@ module guasm_rtl_tb;
     check(worst_latency > 0 && worst_latency <= 22, "reading within 22 cycles of its window");
     $display("readings against the fixed-point reference: %0d differ", exact_bad);
     check(exact_bad == 0 && n_readings > 100, "every reading equals the fixed-point reference");
-    $display("%s: %0d failures", errors == 0 ? "ALL PASS" : "FAILED", errors);
-    $finish;
+    report_multicycle();
+    finish_run();
   end
 endmodule
