@@ -467,7 +467,9 @@ OpenROAD flow (sky130hd). The flow (flow/run_flow.py) synthesises the logic
 with the kit's typical library (tt_025C_1v80). It then places the logic at
 25% utilisation with the slow and fast libraries loaded, places the ring_clk
 pin beside the ring counter, builds the clock trees, repairs setup to
-0.12 ns and routes. The routed design is timed in each library alone, on
+0.12 ns and routes, with antenna diodes placed on the global routes at a
+40% margin on the kit's ratios and repaired again after detailed routing.
+The routed design is timed in each library alone, on
 parasitics extracted with the kit's maximum rules for the slow library
 (ss_n40C_1v60) and its minimum rules for the fast ones. The fast corner is
 timed at ff_n40C_1v76, which lies inside the clean domain's 1.71 to 1.89 V.
@@ -497,12 +499,32 @@ late arrival less earliest early arrival over every bit and both edges) is
 0.175 ns at the slow library, within the gray_skew row's 0.2 ns and so
 within the DC budget's skew term (0.3 mV at 0.2 ns, about 0.26 mV here).
 
-The slow library's worst setup figure is +0.011 ns, on the ring counter's
+The slow library's worst setup figure is +0.018 ns, on the ring counter's
 low_e flag: a reset flop's clock to output, one gate and the setup of a
 falling D take 1.76 to 1.83 ns of the 1.871 ns period, so the project's goal
 of 0.1 ns is missed and stands on the open list. Its pulse width holds
-+0.055 ns (ring counter, 60% duty). The routed figures are those of the CI
-run (section 9).
++0.055 ns (ring counter, 60% duty). The worst path in the clk domain keeps
+0.44 ns at the slow library. The routed figures are those of the CI run
+(section 9).
+
+The converter turns each read count into a reading by a multiply and add
+on the calibration's slopes and offsets, and computes those by a restoring
+divider twice a calibration. Operands that hold still for several clk
+cycles are added by plain adders timed as multicycle paths in the SDC,
+each with its reason there, and the RTL testbench checks that each path's
+operands hold still for the cycles that the SDC allows. The divider's
+quotient shifts through one of the multiplier's lanes. The calibration
+check (a zero count, counts that do not rise, or a step below a 25th of
+the lower count) reads the segment offsets that the converter computes
+anyway, which are exact for every count.
+The divider's operands, its one-cycle trial step and the level choice are
+each synthesised as a module of their own, because a flattened mapper
+relaxes every path shorter than its longest, a multicycle adder, into a
+ripple carry (GUASM design failures, section 23). The logic is 566 flip-flops
+after synthesis (998 before these changes) and 54,670 um2 of cells after
+routing, and it still calibrates in 26.305 us at 8 us windows with settle =
+50 and gives each reading within its window, so 250 ns windows still keep
+up.
 
 9. Sign-off and open items
 ==========================

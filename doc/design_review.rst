@@ -359,7 +359,7 @@ The findings are listed in the order of the review.
        drive 2 reset flops, and flags each one gate from a flop. Every slack
        row is met; the project's goal of 0.1 ns of slow setup slack is not
        (design failure notes, section 21).
-     - The crossing run ss_fast_ring (doc/crossings.rst, section 7) and the
+     - The crossing run ss_fast_ring (GUASM crossing runs, section 7) and the
        slack and pulse width rows of the flow bench
    * - B11
      - The start-up bench starts with the header already on.
@@ -393,7 +393,10 @@ The findings are listed in the order of the review.
    * - B14
      - The job no longer fits a two-core machine.
      - Serious
-     - Not built yet: it comes with the run-cost repairs of the benches.
+     - In part. The logic is halved to 566 flops after synthesis, and the
+       flow bench took 4.9 min on an idle 8-core machine (GUASM design
+       failures, sections 23 and 24). The rest comes with the run-cost
+       repairs of the benches.
      - The run-time table of the README
    * - M1
      - Probes on VSS1 levels 100 mV apart cannot share one calibration

@@ -564,7 +564,7 @@ architecture's budgets on the open list.
 
 The slow library's ring_clk period was taken from the ss_cold ring (432.6 MHz
 plus 10%), whose MIM capacitors are high. At ss, 1.98 V, -40 C with res and
-cap low the extracted core runs at 485.66 MHz (doc/crossings.rst, section
+cap low the extracted core runs at 485.66 MHz (GUASM crossing runs, section
 7), so the period became 1.871 ns. Timed at 1.872 ns in the design review
 (finding B10), the routed logic signed off before had -0.024 ns of setup
 slack at the slow library (ring counter
@@ -657,3 +657,78 @@ review (B9, B12, B13) failed on the RTL before their fixes.
   1.75 and 1.75 mV (one count at 17 cycles is 11.5 mV).
 - Every unused sequencer code goes to FAULT, and the state register keeps
   its encoding through synthesis (fsm_encoding none).
+
+23. Plain adders under multicycle paths slowed the one-cycle logic
+==================================================================
+
+The converter's registered settling adders became plain adders whose
+operands hold still for several cycles, timed as multicycle paths in the
+SDC. Synthesised flat, the logic then missed the slow library's setup by
+1.5 to 2.1 ns on paths of one clk cycle.
+
+*Cause.* The mapper (ABC, with the flow's clock period of 1871 ps) sees no
+multicycle path. It maps for the longest path of the flattened logic, which
+was now a plain adder of 28 bits under a three-cycle path, and maps every
+shorter path for area, with ripple carries, however tight its own cycle.
+
+*Attempts.* Each is a flow bench run by hand (flow/run_flow.py) of
+2026-12-25, routed and timed at the slow library with the kit's maximum
+extraction rules.
+
+- The logic flattened, with the converter's own remainder and divisor
+  registers: setup -1.528 ns at the slow library, the divider's trial
+  subtraction mapped as a ripple, 568 flops after synthesis, 55,326.8 um2 of
+  cells.
+- The divider's trial step kept as a module of its own
+  (SYNTH_KEEP_MODULES): setup -2.13 ns, now the count window's subtraction,
+  and the sequencer's calibration check and state paths at -1.5 ns. 566
+  flops.
+- The divider's operands (the adders under the multicycle paths) and the
+  level choice of the reading kept as modules too, so that each of the three
+  is mapped on its own and the rest of the logic is mapped for its own
+  longest path: setup +0.018 ns, hold +0.059 ns, pulse width +0.055 ns at
+  the slow library, 566 flops, 54,662.4 um2. The worst paths are the ring
+  counter's, as before (section 21); the worst clk path keeps 0.44 ns.
+
+*Fix.* The three modules are kept through synthesis (flow/config.mk) and
+the multicycle paths start at the kept operand module's registers. The
+flop count went from 998 to 566 and the cell area from 64,581 to about
+54,670 um2.
+
+24. Flow bench over its 5 minutes
+=================================
+
+With the logic halved, the flow bench still took 11.8 min of wall time on
+3 threads (run of 2026-12-25 with the three kept modules, idle machine), of
+which the detailed router took 8.4 min.
+
+*Cause.* The router's pin access took a minute on 3 threads (3 min of CPU)
+and ran three times: in the global route step, again at the start of
+detailed routing, and in each antenna repair round after it. The global
+route's own antenna repair had left no violation, but the detailed routes
+put 8 nets over the kit's antenna ratio, and the flow's repair took two
+rounds, each rerunning pin access and routing (2.9 min together).
+
+*Attempts.* Flow bench runs of 2026-12-25; the first three ran side by
+side, as did the next two.
+
+- Diodes with a 20% ratio margin after global routing: one repair round
+  instead of two, 9.4 min. The figures were unchanged within 0.001 ns.
+- The same at 40% and 50% utilisation instead of 25%: the detailed router
+  was no faster at 40% (248 s against 238 s for the first route) and took
+  16 min at 50%, and the slow setup slack fell to -0.022 and -0.027 ns.
+- A 40% ratio margin (3 nets over the ratio after detailed routing, one
+  round), the first detailed route reusing the access points stored by the
+  global route's pin access (-no_pin_access, which gave the same violation
+  counts in the first two passes as a run that recomputed them), and the
+  repair round
+  in a script of the project's own that recomputes them for the new
+  diodes. On 3 and on 8 threads every figure came out the same: setup
+  +0.0181 ns, hold +0.0593 ns, pulse width +0.0554 ns at the slow library,
+  Gray skew 0.1756 ns, 54,669.9 um2.
+
+*Fix.* The last set-up, with the flow on one thread for each core that the
+run may use, up to 8, and idle threads sleeping. On an idle 8-core machine
+the flow bench took 4.9 min (4 min 52 s, with 16.9 min of CPU). It was
+not timed on two cores, where its CPU time alone comes to about 8.5 min
+against the architecture's 5 minutes; that stands on the open list.

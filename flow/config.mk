@@ -40,6 +40,17 @@ export FAST_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export ADDER_MAP_FILE         :=
 export ABC_CLOCK_PERIOD_IN_PS  = 1871
 
+# The mapper sees no multicycle path and relaxes every path shorter than
+# its longest. In the flattened logic the plain adders under multicycle paths
+# set that length, and the count window's subtraction, the sequencer's
+# decisions and the divider's one-cycle trial were mapped with ripple carries
+# 1.5 to 2.1 ns late in the slow library. The adders under multicycle paths
+# and the divider's trial step are therefore each mapped on their own. The
+# SystemVerilog frontend names each module after its instance path.
+export SYNTH_KEEP_MODULES     = guasm_divider_step$$guasm_logic.converter.divider_step \
+                                guasm_divider_operands$$guasm_logic.converter.divider_operands \
+                                guasm_level_choice$$guasm_logic.converter.level_choice
+
 # ------------------------------------------------------------------------------
 # Floorplan and placement
 # ------------------------------------------------------------------------------
@@ -90,8 +101,16 @@ export CAP_MARGIN             = 10
 
 export FASTROUTE_TCL = $(GUASM_FLOW)/fastroute.tcl
 
+# Diodes go on nets near the antenna ratio after global routing, and the
+# repair after detailed routing runs in a script of the project's own,
+# because the first detailed route reuses the stored access points.
+export POST_GLOBAL_ROUTE_TCL          = $(GUASM_FLOW)/antenna_margin.tcl
+export DETAILED_ROUTE_ARGS            = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+export SKIP_ANTENNA_REPAIR_POST_DRT   = 1
+export POST_DETAIL_ROUTE_TCL          = $(GUASM_FLOW)/antenna_repair.tcl
+
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
 
-export NUM_CORES = 3
+# NUM_CORES is set by flow/run_flow.py from the cores the run may use.

@@ -156,16 +156,18 @@ proc multicycle_cells {args} {
 }
 
 set divider_operands [multicycle_cells {sequencer.cal_count_*} {sequencer.cal_length*}]
-set divider_word     [multicycle_cells {converter.sum_1*} {converter.carry_1*}]
+set divider_load     [multicycle_cells {converter.sum_1*} {converter.carry_1*} \
+                        {converter.remainder*} {converter.divisor_held*}]
 set lanes            [multicycle_cells {converter.sum_*} {converter.carry_*}]
 set slopes           [multicycle_cells {converter.slope_*}]
 set reading          [multicycle_cells {converter.reading[*}]
 
-# Count steps, 45 x C2 and 45 x Wc into the divider. The counts and Wc are
-# stored while no job selects them, and C3, the latest, is stored as the
-# upper jobs are released, four cycles before an upper job's first trial.
-set_multicycle_path -setup 4 -from $divider_operands -to $divider_word
-set_multicycle_path -hold  3 -from $divider_operands -to $divider_word
+# Count steps, 45 x C2 and 45 x Wc into the divider's load of dividend and
+# divisor. The counts and Wc are stored while no job selects them, and C3,
+# the latest, is stored as the upper jobs are released, three cycles before
+# an upper job's load.
+set_multicycle_path -setup 3 -from $divider_operands -to $divider_load
+set_multicycle_path -hold  2 -from $divider_operands -to $divider_load
 
 # Both levels and their comparison into the reading. The merged lane words
 # hold still from MERGE until ROUND takes the reading six cycles later.

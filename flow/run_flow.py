@@ -15,8 +15,9 @@
 # setup slack and the worst pulse width or period slack. The fast figures
 # are the worse of the two fast libraries. The Gray skew is the latest late
 # arrival less the earliest early arrival over the 16 gray_meta D pins and
-# both edges, in the library where it is largest. Anything that fails or
-# can't be read ends the run with no figure printed.
+# both edges, in the library where it is largest. A net or pin left over
+# the kit's antenna ratio after the flow's last repair fails the run.
+# Anything that fails or can't be read ends the run with no figure printed.
 
 import json
 import math
@@ -46,6 +47,11 @@ GRAY_BITS = 16
 # The flow took 12 to 21 minutes on 3 threads in CI runs on 8 cores, the
 # longer while the mismatch runs shared the cores.
 FLOW_TIMEOUT_S = 3000
+# The flow runs one thread for each core that this process may use, up to 8.
+# Its figures were the same on 3 and on 8 threads (flow bench runs of
+# 2026-12-25 on one configuration). Idle threads sleep rather than spin, so
+# that a flow sharing its cores with other benches does not slow them.
+MAX_THREADS = 8
 TIMING_TIMEOUT_S = 300
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -175,15 +181,43 @@ def parse_route_metrics(text):
     return value
 
 
+def antenna_violations(text):
+    """Nets and pins over the antenna ratio after the last repair, from the
+    detailed router's metrics file."""
+    try:
+        metrics = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ReportError(f"route metrics are not JSON: {error}") from None
+    total = 0
+    for key in ("detailedroute__antenna__violating__nets", "detailedroute__antenna__violating__pins"):
+        if not isinstance(metrics, dict) or key not in metrics:
+            raise ReportError(f"route metrics have no {key}")
+        value = metrics[key]
+        if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+            raise ReportError(f"route metrics: {key} is {value!r}, not a count")
+        total += value
+    return total
+
+
 def flop_count(text):
-    """Flip-flops and latches in the synthesised netlist, from Yosys's stat."""
+    """Flip-flops and latches in the synthesised netlist, from Yosys's stat.
+
+    A netlist that keeps a module lists each module's own cells and then the
+    whole design's under "design hierarchy", which is the one counted.
+    """
+    modules = re.findall(r"^=== (.+) ===$", text, re.MULTILINE)
+    if "design hierarchy" in modules:
+        text = text[text.index("=== design hierarchy ==="):]
+    elif len(modules) > 1:
+        raise ReportError("synthesis statistics list several modules but no design hierarchy")
     cells = re.search(rf"^\s*(\d+)\s+{NUMBER}\s+cells\s*$", text, re.MULTILINE)
     if not cells:
         raise ReportError("synthesis statistics have no cell total")
     flops = 0
     kinds = 0
     for line in text[cells.end():].lstrip("\n").splitlines():
-        if not line.strip():
+        # The kept modules are listed after the cells, which include theirs
+        if not line.strip() or re.match(rf"^\s*\d+\s+{NUMBER}\s+submodules\s*$", line):
             break
         row = re.match(rf"^\s*(\d+)\s+{NUMBER}\s+(sky130_fd_sc_hd__\w+)\s*$", line)
         if not row:
@@ -245,7 +279,8 @@ def main():
         raise FlowError(f"no OpenROAD-flow-scripts Makefile in {flow_home}")
 
     orfs = work / "orfs"
-    env = os.environ | {"WORK_HOME": str(orfs), "PDK_ROOT": str(pdk_root), "FLOW_HOME": str(flow_home)}
+    env = os.environ | {"WORK_HOME": str(orfs), "PDK_ROOT": str(pdk_root), "FLOW_HOME": str(flow_home),
+                        "NUM_CORES": str(threads()), "OMP_WAIT_POLICY": "PASSIVE"}
     run(["make", "-C", str(flow_home), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
          f"WORK_HOME={orfs}", "finish"], work / "flow.log", env, FLOW_TIMEOUT_S)
 
@@ -272,7 +307,12 @@ def main():
             log, timing_env, TIMING_TIMEOUT_S)
         reports[library] = parse_timing_report(log.read_text(), library)
 
-    violations = parse_route_metrics((logs / "5_2_route.json").read_text())
+    route_metrics = (logs / "5_2_route.json").read_text()
+    violations = parse_route_metrics(route_metrics)
+    antennas = antenna_violations(route_metrics)
+    if antennas:
+        raise FlowError(f"the routed logic keeps {antennas} antenna violations, "
+                        f"see {orfs / 'reports' / base / 'drt_antennas.log'}")
     values, sources = figures(reports, violations)
     area = cell_area(logs / "6_report.json")
     flops = flop_count(synth_stat.read_text())
@@ -286,6 +326,10 @@ def main():
             print(f"{library}_{name} = {value:.4f}")
     print(f"cell_area_um2 = {area:.1f}")
     print(f"flops_after_synthesis = {flops}")
+
+
+def threads():
+    return max(1, min(MAX_THREADS, len(os.sched_getaffinity(0))))
 
 
 def cell_area(path):

@@ -78,47 +78,52 @@ module guasm_converter (
   // ---------------------------------------------------------------------------
 
   // Jobs and readings never overlap, because a reading waits for every job
-  // to be solved. Between readings the first lane holds the divider and the
-  // second the ratio, which only the slope jobs read.
+  // to be solved. Between readings the first lane holds the divider's shift
+  // register and the second the ratio, which only the slope jobs read. The
+  // remainder and the divisor, which the trial subtraction reads every
+  // cycle, have registers of their own, so the one-cycle loop neither waits
+  // on the divisor's adders nor drives the lanes' adder rows.
   logic [29:0] sum_1;
   logic [29:0] sum_2;
   logic [29:0] carry_1;
   logic [29:0] carry_2;
-
-  logic        divide_overflow;
   logic [15:0] remainder;
+  logic [15:0] divisor_held;
+
+  logic [15:0] unused_lane_1;
+  logic        divide_overflow;
   logic [42:0] shifter;
   logic        ratio_overflow;
   logic [41:0] ratio;
   logic [16:0] unused_lane_2;
 
-  assign {divide_overflow, remainder, shifter}  = {carry_1, sum_1};
-  assign {unused_lane_2, ratio_overflow, ratio} = {carry_2, sum_2};
+  assign {unused_lane_1, divide_overflow, shifter} = {carry_1, sum_1};
+  assign {unused_lane_2, ratio_overflow, ratio}    = {carry_2, sum_2};
 
   // ---------------------------------------------------------------------------
   //  Divider operands
   // ---------------------------------------------------------------------------
 
-  // Plain adders on counts and lengths that hold still, timed as multicycle
-  // paths. Wc is stored while the converter is inactive and C2 as it becomes
+  // Wc is stored while the converter is inactive and C2 as it becomes
   // active, and the ratio, always the first job, takes no count. C3 is
-  // stored as the upper jobs are released, and an upper job's first trial
-  // comes four cycles later. 5 * C2
-  // keeps 18 bits, which is exact while C2 is below 52429 (a 1.80 V ring
-  // under 640 MHz in the longest window).
+  // stored as the upper jobs are released, and an upper job's dividend and
+  // divisor are loaded three cycles later, so the adders on the counts and
+  // lengths are timed as multicycle paths.
   logic [15:0] count_step_1;
   logic [15:0] count_step_2;
-  logic [15:0] length_x5;
   logic [18:0] length_x45;
-  logic [17:0] count_x5;
-  logic [21:0] count_x45;
+  logic [22:0] count_x45;
 
-  assign count_step_1 = cal_count_2 - cal_count_1;
-  assign count_step_2 = cal_count_3 - cal_count_2;
-  assign length_x5    = {3'b000, cal_length} + {1'b0, cal_length, 2'b00};
-  assign length_x45   = {3'b000, length_x5} + {length_x5, 3'b000};
-  assign count_x5     = {2'b00, cal_count_2} + {cal_count_2, 2'b00};
-  assign count_x45    = {4'b0000, count_x5} + {1'b0, count_x5, 3'b000};
+  guasm_divider_operands divider_operands (
+    .cal_count_1  (cal_count_1),
+    .cal_count_2  (cal_count_2),
+    .cal_count_3  (cal_count_3),
+    .cal_length   (cal_length),
+    .count_step_1 (count_step_1),
+    .count_step_2 (count_step_2),
+    .length_x45   (length_x45),
+    .count_x45    (count_x45)
+  );
 
   // Only the quotient bits that are kept are computed. The dividend above
   // them (the head) is the first remainder, and the quotient has overflowed
@@ -144,7 +149,7 @@ module guasm_converter (
         quotient_bits = 6'd28;
       end
       default: begin
-        head          = {5'd0, count_x45[21:11]};
+        head          = {4'd0, count_x45[22:11]};
         tail          = {count_x45[10:0], 31'd0};
         divisor       = (job == OFFSET_2) ? count_step_2 : count_step_1;
         quotient_bits = 6'd18;
@@ -162,17 +167,21 @@ module guasm_converter (
   // tries the remainder shifted up by one dividend bit and keeps the
   // difference if it fits. The dividend shifts out of the top as the
   // quotient shifts in at the bottom.
-  logic [16:0] trial;
-  logic [15:0] difference;
-  logic        borrow;
-  logic        unused_difference_msb;
+  logic        fits;
+  logic [15:0] next_remainder;
   logic        first_trial;
   logic [41:0] quotient;
 
-  assign trial       = {remainder, shifter[42]};
+  guasm_divider_step divider_step (
+    .remainder      (remainder),
+    .next_bit       (shifter[42]),
+    .divisor        (divisor_held),
+    .fits           (fits),
+    .next_remainder (next_remainder)
+  );
+
   assign first_trial = step == quotient_bits;
   assign quotient    = shifter[41:0];
-  assign {borrow, unused_difference_msb, difference} = {1'b0, trial} - {2'b00, divisor};
 
   // ---------------------------------------------------------------------------
   //  Multiplier lanes
@@ -184,8 +193,11 @@ module guasm_converter (
   // shifted out, so the floor stays exact without a carry chain. The words
   // are 30 bits wide because they also hold the merged level. N holds still
   // until the next read window ends, at least 17 cycles after convert, so
-  // its bits are taken in place by step.
+  // its bits are taken in place, a pair a step, into a register that feeds
+  // the adder rows: pair 0 as the reading is accepted, and during step s
+  // the pair 8 - s (modulo 8) that step s - 1 takes.
   logic [1:0]  multiplier;
+  logic [2:0]  next_pair;
   logic [27:0] half_sum_1;
   logic [27:0] half_sum_2;
   logic [27:0] half_carry_1;
@@ -205,7 +217,7 @@ module guasm_converter (
     return {half_bits, carries};
   endfunction
 
-  assign multiplier = count[{3'd7 - step[2:0], 1'b0} +: 2];
+  assign next_pair = 3'd0 - step[2:0];
 
   assign {half_sum_1, half_carry_1} = halve(sum_1[27:0], carry_1[27:0], multiplier[0] ? slope_1 : '0);
   assign {half_sum_2, half_carry_2} = halve(sum_2[27:0], carry_2[27:0], multiplier[0] ? slope_2 : '0);
@@ -218,10 +230,8 @@ module guasm_converter (
 
   // level = excess + MIDSCALE = sum + carry + ~offset + MIDSCALE + 1, modulo
   // 2^30. MERGE reduces the four terms to two words in two rows of full
-  // adders. The levels, their comparison and the slope comparison are plain
-  // adders timed as multicycle paths, since the merged words and the slopes
-  // hold still until the reading is taken. Comparing levels orders the
-  // excesses exactly, since neither overflows.
+  // adders, and the level choice adds, compares and limits them as
+  // multicycle paths.
   function automatic logic [59:0] compress(input logic [29:0] x,
                                            input logic [29:0] y,
                                            input logic [29:0] z);
@@ -244,41 +254,27 @@ module guasm_converter (
   assign {merged_sum_1, merged_carry_1}   = compress(partial_sum_1, partial_carry_1, MIDSCALE + 30'd1);
   assign {merged_sum_2, merged_carry_2}   = compress(partial_sum_2, partial_carry_2, MIDSCALE + 30'd1);
 
-  logic [29:0] level_1;
-  logic [29:0] level_2;
-  logic        first_smaller;
-  logic        lower_steeper;
-  logic [29:0] level;
   logic [14:0] limited;
-  logic [1:0]  unused_fraction;
 
-  assign level_1       = sum_1 + carry_1;
-  assign level_2       = sum_2 + carry_2;
-  assign first_smaller = $signed(level_1) < $signed(level_2);
-  assign lower_steeper = slope_1 >= slope_2;
-  assign level         = (lower_steeper == first_smaller) ? level_1 : level_2;
-
-  assign unused_fraction = level[1:0];
-
-  always_comb begin
-    if (level[29])
-      limited = 15'd0;
-    else if (|level[28:17])
-      limited = 15'h7FFF;
-    else
-      limited = level[16:2];
-  end
+  guasm_level_choice level_choice (
+    .sum_1   (sum_1),
+    .carry_1 (carry_1),
+    .sum_2   (sum_2),
+    .carry_2 (carry_2),
+    .slope_1 (slope_1),
+    .slope_2 (slope_2),
+    .limited (limited)
+  );
 
   // ---------------------------------------------------------------------------
   //  Calibration check
   // ---------------------------------------------------------------------------
 
   // A segment fails on a zero lower count, an upper count that does not
-  // rise above it, or a step below a 25th of its lower count. While C2 is
-  // below 52429, where the offsets are exact, the last is exactly an offset
-  // above 26 * 5760 on the lower segment and 25 * 5760 on the upper one,
-  // and an overflowed offset fails too. The offsets are valid while ready
-  // is high.
+  // rise above it, or a step below a 25th of its lower count. The last is
+  // exactly an offset above 26 * 5760 on the lower segment and 25 * 5760 on
+  // the upper one, and an overflowed offset fails too. The offsets are
+  // valid while ready is high.
   localparam logic [17:0] OFFSET_1_LIMIT = 18'd149760;
   localparam logic [17:0] OFFSET_2_LIMIT = 18'd144000;
 
@@ -327,6 +323,9 @@ module guasm_converter (
       solved        <= '0;
       length_stale  <= 1'b0;
       ratio_length  <= '0;
+      remainder     <= '0;
+      divisor_held  <= '0;
+      multiplier    <= '0;
       slope_1       <= '0;
       slope_2       <= '0;
       offset_1      <= '0;
@@ -348,12 +347,13 @@ module guasm_converter (
         case (state)
           IDLE: begin
             if (accept) begin
-              sum_1   <= '0;
-              sum_2   <= '0;
-              carry_1 <= '0;
-              carry_2 <= '0;
-              step    <= 6'd7;
-              state   <= MULTIPLY;
+              sum_1      <= '0;
+              sum_2      <= '0;
+              carry_1    <= '0;
+              carry_2    <= '0;
+              multiplier <= count[1:0];
+              step       <= 6'd7;
+              state      <= MULTIPLY;
             end else if (length_stale) begin
               solved[RATIO]   <= 1'b0;
               solved[SLOPE_1] <= 1'b0;
@@ -370,18 +370,18 @@ module guasm_converter (
           PREPARE: begin
             step <= step - 6'd1;
             if (step == '0) begin
-              {carry_1, sum_1} <= {1'b0, {1'b0, head[15:1]}, {head[0], tail}};
+              remainder        <= {1'b0, head[15:1]};
+              divisor_held     <= divisor;
+              {carry_1, sum_1} <= {16'd0, 1'b0, head[0], tail};
               step             <= quotient_bits;
               state            <= DIVIDE;
             end
           end
 
-          // A kept difference is below the divisor, so it fits the
-          // remainder unless the quotient has overflowed.
           DIVIDE: begin
-            {carry_1, sum_1} <= {first_trial ? !borrow : divide_overflow,
-                                 borrow ? trial[15:0] : difference,
-                                 shifter[41:0], !borrow};
+            remainder        <= next_remainder;
+            {carry_1, sum_1} <= {16'd0, first_trial ? fits : divide_overflow,
+                                 shifter[41:0], fits};
             step <= step - 6'd1;
             if (step == '0)
               state <= STORE;
@@ -400,11 +400,12 @@ module guasm_converter (
           end
 
           MULTIPLY: begin
-            sum_1   <= {2'b00, next_sum_1};
-            sum_2   <= {2'b00, next_sum_2};
-            carry_1 <= {2'b00, next_carry_1};
-            carry_2 <= {2'b00, next_carry_2};
-            step    <= step - 6'd1;
+            sum_1      <= {2'b00, next_sum_1};
+            sum_2      <= {2'b00, next_sum_2};
+            carry_1    <= {2'b00, next_carry_1};
+            carry_2    <= {2'b00, next_carry_2};
+            multiplier <= count[{next_pair, 1'b0} +: 2];
+            step       <= step - 6'd1;
             if (step == '0)
               state <= MERGE;
           end

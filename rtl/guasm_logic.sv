@@ -107,6 +107,7 @@ module guasm_logic (
     .ring_moving       (ring_moving),
     .ring_stalled      (ring_stalled),
     .converter_ready   (converter_ready),
+    .cal_bad           (cal_bad),
     .window_start      (window_start),
     .window_continuous (window_continuous),
     .window_cancel     (window_cancel),

@@ -122,16 +122,6 @@ module guasm_reset_tb;
   force target[bit_index] = deposit_value[bit_index]; \
   release target[bit_index];
 
-// A settling adder holds one part a chunk and a carry below its top chunk.
-`define DEPOSIT_CHUNK(adder, chunk_index, index) \
-  `DEPOSIT(adder.chunk[chunk_index].part, index) \
-  `DEPOSIT(adder.chunk[chunk_index].carried.carry_out, index)
-
-`define DEPOSIT_ADDER_3(adder, index) \
-  `DEPOSIT_CHUNK(adder, 0, index) \
-  `DEPOSIT_CHUNK(adder, 1, index) \
-  `DEPOSIT(adder.chunk[2].part, index)
-
   task automatic deposit_registers(input deposit_t mode);
     deposit_mode = mode;
 
@@ -201,6 +191,9 @@ module guasm_reset_tb;
     `DEPOSIT(dut.converter.solved, 43)
     `DEPOSIT(dut.converter.length_stale, 44)
     `DEPOSIT(dut.converter.ratio_length, 46)
+    `DEPOSIT(dut.converter.remainder, 45)
+    `DEPOSIT(dut.converter.divisor_held, 47)
+    `DEPOSIT(dut.converter.multiplier, 48)
     `DEPOSIT(dut.converter.slope_1, 49)
     `DEPOSIT(dut.converter.slope_2, 50)
     `DEPOSIT(dut.converter.offset_1, 51)
@@ -215,8 +208,6 @@ module guasm_reset_tb;
 
 `undef DEPOSIT
 `undef DEPOSIT_BIT
-`undef DEPOSIT_CHUNK
-`undef DEPOSIT_ADDER_3
 
   // Run with +deposit_check, the bench deposits the pattern at time zero,
   // while every variable is still unknown, and dumps the whole design. The

@@ -173,12 +173,11 @@ module guasm_rtl_tb;
   // flow/guasm_logic.sdc gives each of these paths N cycles, so every
   // operand that a capture uses must have held its value for the N cycles
   // before it. Ages are taken at the clock edge, before it updates anything.
-  localparam int DIVIDER_CYCLES = 4;
+  localparam int DIVIDER_CYCLES = 3;
   localparam int READING_CYCLES = 6;
 
   // Converter state and job codes
   localparam logic [2:0] STATE_PREPARE = 3'd1;
-  localparam logic [2:0] STATE_DIVIDE  = 3'd2;
   localparam logic [2:0] STATE_ROUND   = 3'd7;
   localparam logic [2:0] JOB_OFFSET_1  = 3'd0;
   localparam logic [2:0] JOB_OFFSET_2  = 3'd1;
@@ -233,16 +232,11 @@ module guasm_rtl_tb;
       operand_last[i] = operand_value[i];
     end
 
-    // Divider load takes the dividend, each trial the divisor
+    // The divider's load takes the dividend and the divisor together
     if (state == STATE_PREPARE && dut.converter.step == 0) begin
       divider_captures++;
       if ((job == JOB_RATIO && young(WC, DIVIDER_CYCLES))
-          || ((job == JOB_OFFSET_1 || job == JOB_OFFSET_2) && young(C2, DIVIDER_CYCLES)))
-        divider_early++;
-    end
-    if (state == STATE_DIVIDE) begin
-      divider_captures++;
-      if ((lower_job && (young(C1, DIVIDER_CYCLES) || young(C2, DIVIDER_CYCLES)))
+          || (lower_job && (young(C1, DIVIDER_CYCLES) || young(C2, DIVIDER_CYCLES)))
           || (upper_job && (young(C2, DIVIDER_CYCLES) || young(C3, DIVIDER_CYCLES))))
         divider_early++;
     end

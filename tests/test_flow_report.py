@@ -186,14 +186,43 @@ def test_failed_run_prints_no_figure(tmp_path):
     assert "flow failed" in done.stderr
 
 
-# Flops of cases/flow/synth_stat.txt, counted by hand: 977 dfrtp_1, 3 dfstp_1
-# and 16 dfxtp_1, among 5624 cells.
+# Flops of cases/flow/synth_stat.txt, read from its rows: 977 dfrtp_1,
+# 3 dfstp_1 and 16 dfxtp_1, among 5624 cells.
 def synth_stat():
     return (CASES / "synth_stat.txt").read_text()
 
 
+# cases/flow/synth_stat_modules.txt lists three kept modules without flops,
+# the top module's own cells, then the whole design's: 547 dfrtp_1, 3 dfstp_1
+# and 16 dfxtp_1, read from its rows.
+def synth_stat_modules():
+    return (CASES / "synth_stat_modules.txt").read_text()
+
+
 def test_flop_count_known_answer():
     assert run_flow.flop_count(synth_stat()) == 996
+
+
+def test_flop_count_kept_modules_known_answer():
+    assert run_flow.flop_count(synth_stat_modules()) == 566
+
+
+def test_flop_count_takes_whole_design():
+    text = synth_stat_modules()
+    start = text.index("=== design hierarchy ===")
+    whole = text[start:].replace("547 1.37E+04   sky130_fd_sc_hd__dfrtp_1",
+                                 "500 1.37E+04   sky130_fd_sc_hd__dfrtp_1")
+    assert run_flow.flop_count(text[:start] + whole) == 519
+    own = text[:start].replace("547 1.37E+04   sky130_fd_sc_hd__dfrtp_1",
+                               "500 1.37E+04   sky130_fd_sc_hd__dfrtp_1")
+    assert run_flow.flop_count(own + text[start:]) == 566
+
+
+def test_flop_count_kept_modules_without_whole_design_fails():
+    text = synth_stat_modules()
+    text = text[:text.index("=== design hierarchy ===")]
+    with pytest.raises(run_flow.ReportError, match="no design hierarchy"):
+        run_flow.flop_count(text)
 
 
 def test_flop_count_each_kind():
@@ -218,3 +247,30 @@ def test_flop_count_garbled_row_fails():
     text = synth_stat().replace("977 2.44E+04   sky130_fd_sc_hd__dfrtp_1", "977 2.44E+04")
     with pytest.raises(run_flow.ReportError, match="garbled"):
         run_flow.flop_count(text)
+
+
+# cases/flow/route_antenna.json leaves 2 nets and 3 pins over the ratio.
+def test_antenna_violations_known_answer():
+    text = (CASES / "route_antenna.json").read_text()
+    assert run_flow.antenna_violations(text) == 5
+
+
+def test_antenna_violations_each_kind():
+    text = (CASES / "route_antenna.json").read_text()
+    assert run_flow.antenna_violations(text.replace('nets": 2', 'nets": 0')) == 3
+    assert run_flow.antenna_violations(text.replace('pins": 3', 'pins": 0')) == 2
+
+
+@pytest.mark.parametrize("name, message", [
+    ("route.json", "violating__nets"),
+    ("route_garbled.json", "JSON"),
+])
+def test_bad_antenna_metrics_fail(name, message):
+    with pytest.raises(run_flow.ReportError, match=message):
+        run_flow.antenna_violations((CASES / name).read_text())
+
+
+def test_antenna_count_not_a_number_fails():
+    text = (CASES / "route_antenna.json").read_text().replace('pins": 3', 'pins": "3"')
+    with pytest.raises(run_flow.ReportError, match="not a count"):
+        run_flow.antenna_violations(text)

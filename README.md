@@ -81,7 +81,7 @@ Magic's full rules, LVS and extraction (SIGNOFF PASS in the same CI run).
 
 The slow library's ring_clk period is the fastest ring of the slow process
 plus 10%: the ring bench on the extracted core at ss, 1.98 V, -40 C with
-res and cap low (crossing run ss_fast_ring, doc/crossings.rst, section 7)
+res and cap low (crossing run ss_fast_ring, GUASM crossing runs, section 7)
 gives 485.66 MHz, so 534.2 MHz, taken as 1.871 ns. The fast libraries are
 timed at 650 MHz (1.538 ns). At those periods the routed logic of the CI
 run's flow bench has these slacks: setup +0.011 ns and hold +0.126 ns and
@@ -93,7 +93,7 @@ Gray bus skew of the same run is 0.175 ns at the slow library (0.061 and
 0.051 ns at the fast ones). The project's goal of 0.1 ns of slow setup
 slack is not reached: each ring counter path from a reset flop through one
 gate leaves 0.01 to 0.05 ns, and it stands on the open list
-(doc/failures.rst, section 21).
+(GUASM design failures, section 21).
 
 The planted faults (ring load unit, header width, Gray decode and the
 core's contact spacing) are each caught by the check they aim at, in the
@@ -133,7 +133,7 @@ shifter output on the extracted netlist. Its area (guasm_core.area_um2) is
 and under and over the header arrays. The drawn shaper measures 34.8 um2
 with 6.6 fF of wiring. The
 crossing corners of the specification were run once on the extracted core,
-and doc/crossings.rst records them.
+and the document GUASM crossing runs records them.
 
 ![Drawn core](doc/guasm_core_layout.png)
 
@@ -206,7 +206,7 @@ shared the cores.
 The whole-circuit run allows 25 ps steps at a relative tolerance of 2e-3,
 which gives the read counts of a 10 ps run at the default tolerance at
 every corner in just over half its time, and the ring bench 10 ps steps
-(doc/failures.rst, section 20). Run times move a good deal with what else
+(GUASM design failures, section 20). Run times move a good deal with what else
 runs: a run beside the other benches took up to 1.8 times as long as alone,
 the flow took 8 to 21 minutes in four CI runs, and the project's CI
 machine ran an earlier job 1.7 times as slowly as this one. Each bench's
