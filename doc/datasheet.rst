@@ -123,7 +123,7 @@ a wide margin.
 =========== ================= ============================================
 settle      Calibration time  Source
 =========== ================= ============================================
-50 cycles   26.33 us          model bench, every corner (calibration_time)
+50 cycles   26.31 us          model bench, every corner (calibration_time)
 100 cycles  27.84 us          RTL testbench
 =========== ================= ============================================
 
@@ -205,7 +205,7 @@ their extracted layouts) or from the logic alone.
      - extracted blocks (startup bench)
    * - calibration_time: reset release to cal_done, 8 us windows, settle 50
      - at most 30 us
-     - 26.33 us (every corner)
+     - 26.31 us (every corner)
      - logic against the model (model bench)
    * - model_agreement: model against steady extracted runs at 1.62, 1.80
        and 1.98 V through each header
@@ -227,12 +227,12 @@ their extracted layouts) or from the logic alone.
    * - setup_slack_slow, hold_slack_slow: ss_n40C_1v60, ring_clk 1.871 ns,
        maximum extraction, 5% derate
      - at least 0 ns
-     - +0.011 ns, +0.126 ns
+     - +0.018 ns, +0.059 ns
      - routed logic (flow bench)
    * - setup_slack_fast, hold_slack_fast: ff_n40C_1v76 (hold also
        ff_n40C_1v95), ring_clk 1.538 ns, minimum extraction, 5% derate
      - at least 0 ns
-     - +0.410 ns, +0.080 ns
+     - +0.409 ns, +0.050 ns
      - routed logic (flow bench)
    * - route_violations: left after detailed routing
      - 0
@@ -282,8 +282,12 @@ their extracted layouts) or from the logic alone.
      - model (model bench)
    * - gray_skew: Gray bus skew at the first synchroniser flops (project)
      - at most 0.2 ns
-     - 0.175 ns (slow library)
+     - 0.176 ns (slow library)
      - routed logic (flow bench)
+   * - logic_flops: flip-flops of the logic after synthesis (project)
+     - at most 600
+     - 566
+     - synthesised logic (flow bench)
 
 Two figures are printed beside these rows without a limit: the held
 stage's input-referred noise from 1 kHz to 250 kHz (noise_slow, 0.062 mV
@@ -496,7 +500,7 @@ side in one row of a 16-row band, the launch flop facing its synchroniser
 flop across a tap column. The Gray nets carry no buffers and a maximum
 delay of 1.5 ns, setup included. Their bus skew by the full measure (latest
 late arrival less earliest early arrival over every bit and both edges) is
-0.175 ns at the slow library, within the gray_skew row's 0.2 ns and so
+0.176 ns at the slow library, within the gray_skew row's 0.2 ns and so
 within the DC budget's skew term (0.3 mV at 0.2 ns, about 0.26 mV here).
 
 The slow library's worst setup figure is +0.018 ns, on the ring counter's
@@ -522,18 +526,19 @@ each synthesised as a module of their own, because a flattened mapper
 relaxes every path shorter than its longest, a multicycle adder, into a
 ripple carry (GUASM design failures, section 23). The logic is 566 flip-flops
 after synthesis (998 before these changes) and 54,670 um2 of cells after
-routing, and it still calibrates in 26.305 us at 8 us windows with settle =
-50 and gives each reading within its window, so 250 ns windows still keep
-up.
+routing. It calibrates in 26.309 us at 8 us windows with settle = 50
+(calibration_time, worst corner) and gives each reading within its window,
+so 250 ns windows still keep up (droop_stretch).
 
 9. Sign-off and open items
 ==========================
 
 The figures of this datasheet come, unless a section names another run,
 from ``.ci/run`` on a clean clone with an empty HOME (2026-12-25, 8 cores,
-30.2 minutes). It ran the project's tests and ``signoff run`` on the three
-configurations, and each ended in SIGNOFF PASS. ``signoff run
-signoff/guasm.toml`` met all 29 rows, and the three planted faults (ring
+46.8 minutes on a machine that also ran other work). It ran the project's
+tests and ``signoff run`` on the three configurations, and each ended in
+SIGNOFF PASS. ``signoff run signoff/guasm.toml`` met all 30 rows, and the
+three planted faults (ring
 load unit, header width, Gray decode) were each caught by the row it aims
 at. ``signoff run signoff/guasm_core.toml`` passed DRC, LVS and extraction
 of the drawn core, its row and its planted contact-spacing fault, and
@@ -541,7 +546,8 @@ of the drawn core, its row and its planted contact-spacing fault, and
 the drawn shaper and shaper_duty at every corner.
 
 The open list (signoff/pending) holds the project's goal of 0.1 ns of slow
-setup slack (0.011 ns reached, section 8), the model bench's nominal CPU
+setup slack (0.018 ns reached, section 8), the aim of about 500 flops for
+the logic (566 reached), the model bench's nominal CPU
 time (188 to 235 s against a 100 s budget), the other bench run times that
 exceed the architecture's budgets, and the CI job's time, which exceeds its
 budget on 8 cores and was not measured on 2. The following are not checked,
@@ -558,5 +564,5 @@ and are stated here so that a user does not read them as checked.
 - The reading error and frequency plots of sections 5 and 6 come from an
   earlier ``make sweep`` run, before the model's temperature terms were
   fitted on both headers and its tolerance tightened, and were not redrawn.
-- The CI job was timed on 8 cores only (30.2 minutes), and its CPU time
-  was not recorded.
+- The CI job was timed on 8 cores only (46.8 minutes, beside other work),
+  and its CPU time was not recorded.

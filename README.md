@@ -54,13 +54,13 @@ runs on a schematic.
 | active_current: from VDD1, tt, 1.80 V | at most 150 uA | 108.0 uA | tt | extracted blocks |
 | disabled_current: from VDD1, ff, 1.98 V, 105 C | at most 2 uA | 0.0003 uA | ff_hot | extracted blocks |
 | startup: enable to first full-swing shaper edge | at most 20 ns | 3.60 ns | ss_cold | extracted blocks |
-| calibration_time: 8 us windows, settle 50 | at most 30 us | 26.33 us | every corner | logic against the model |
+| calibration_time: 8 us windows, settle 50 | at most 30 us | 26.31 us | every corner | logic against the model |
 | model_agreement: steady extracted runs at 1.62, 1.80, 1.98 V, both headers | at most 1% | 0.0019% | ff_hot | model and extracted blocks |
 | drift: reading shift per degree after calibration at 27 C | reported | -0.90 to -0.74 mV/C | ff_hot, ss_cold (tt -0.82) | model |
 | logic_bench: failed checks of 30 | 0 | 0 | | logic around the model |
 | reset_test: outputs unknown after reset | 0 | 0 | | logic |
-| setup_slack_slow, hold_slack_slow | at least 0 ns | +0.011, +0.126 ns | ss_n40C_1v60, ring_clk 1.871 ns, maximum extraction | routed logic |
-| setup_slack_fast, hold_slack_fast | at least 0 ns | +0.410, +0.080 ns | ff_n40C_1v76 (hold ff_n40C_1v95), ring_clk 1.538 ns, minimum extraction | routed logic |
+| setup_slack_slow, hold_slack_slow | at least 0 ns | +0.018, +0.059 ns | ss_n40C_1v60, ring_clk 1.871 ns, maximum extraction | routed logic |
+| setup_slack_fast, hold_slack_fast | at least 0 ns | +0.409, +0.050 ns | ff_n40C_1v76 (hold ff_n40C_1v95), ring_clk 1.538 ns, minimum extraction | routed logic |
 | route_violations | 0 | 0 | | routed logic |
 | powerup: VDD1 current with the clean domain at 0 V | at most 2 uA | 0.54 uA | ss_cold | extracted blocks |
 | powerup_cross: VCAL current with both rails up | at most 0.1 uA | 0.0037 uA | ff_hot | extracted blocks |
@@ -72,7 +72,8 @@ runs on a schematic.
 | model_shape: held-out points of the stepped runs, both headers | at most 0.02% | 0.0033% | ss_cold | model and extracted blocks |
 | vss1_cross: calibrated at one VSS1, read at the other | at most 8 mV | 2.0 mV | ff_hot | model |
 | header_offset_model: fitted PA to PB offset | -0.7 to 0.7 mV | -0.013 mV | tt | model |
-| gray_skew: latest late less earliest early arrival, every Gray bit, both edges | at most 0.2 ns | 0.175 ns | slow library | routed logic |
+| gray_skew: latest late less earliest early arrival, every Gray bit, both edges | at most 0.2 ns | 0.176 ns | slow library | routed logic |
+| logic_flops: flip-flops of the logic after synthesis | at most 600 | 566 | typical library | synthesised logic |
 
 Every row is met. The drawn shaper's row, shaper_duty (40 to 60%), is
 judged by `signoff run signoff/guasm_shaper.toml` at every corner on the
@@ -83,17 +84,28 @@ The slow library's ring_clk period is the fastest ring of the slow process
 plus 10%: the ring bench on the extracted core at ss, 1.98 V, -40 C with
 res and cap low (crossing run ss_fast_ring, GUASM crossing runs, section 7)
 gives 485.66 MHz, so 534.2 MHz, taken as 1.871 ns. The fast libraries are
-timed at 650 MHz (1.538 ns). At those periods the routed logic of the CI
-run's flow bench has these slacks: setup +0.011 ns and hold +0.126 ns and
-pulse width +0.055 ns at ss_n40C_1v60 (maximum extraction); setup +0.896 ns,
-hold +0.089 ns and pulse width +0.410 ns at ff_n40C_1v76; setup +0.986 ns,
-hold +0.080 ns and pulse width +0.437 ns at ff_n40C_1v95 (minimum
-extraction). A setup row takes the worse of setup and pulse width. The
-Gray bus skew of the same run is 0.175 ns at the slow library (0.061 and
-0.051 ns at the fast ones). The project's goal of 0.1 ns of slow setup
-slack is not reached: each ring counter path from a reset flop through one
-gate leaves 0.01 to 0.05 ns, and it stands on the open list
-(GUASM design failures, section 21).
+timed at 650 MHz (1.538 ns). At those periods the routed logic of the
+flow bench has these slacks: setup +0.0181 ns, hold +0.0593 ns and pulse
+width +0.0554 ns at ss_n40C_1v60 (maximum extraction); setup +0.8978 ns,
+hold +0.0554 ns and pulse width +0.4091 ns at ff_n40C_1v76; setup
++0.9884 ns, hold +0.0501 ns and pulse width +0.4361 ns at ff_n40C_1v95
+(minimum extraction). A setup row takes the worse of setup and pulse width.
+The Gray bus skew is 0.1756 ns at the slow library (0.0610 and 0.0512 ns at
+the fast ones), and the detailed router leaves no violation. The project's
+goal of 0.1 ns of slow setup slack is not reached: each ring counter path
+from a reset flop through one gate leaves 0.02 to 0.06 ns, and it stands on
+the open list (GUASM design failures, section 21). Every clk path keeps
+0.44 ns or more.
+
+The logic is 566 flip-flops after synthesis (logic_flops, at most 600),
+against 998 before the settling adders became plain adders under multicycle
+paths, and 54,669.9 um2 of cells after routing, against 64,581 um2 (GUASM
+design failures, sections 23 and 24). These figures are those of the CI
+run of section 1 and of a flow bench run alone on an idle 8-core machine
+(run of 2026-12-25 at 03:21), which gave the same value for every figure.
+That run took 4 min 52 s of wall time on 8 threads (16.9 min of CPU), within
+the 5 minutes aimed at. In the CI run, whose machine also ran other work,
+the flow bench took 18.5 min.
 
 The planted faults (ring load unit, header width, Gray decode and the
 core's contact spacing) are each caught by the check they aim at, in the
@@ -183,9 +195,11 @@ SKY130) describes the IP for its user.
 ## 5. Run times
 
 The times below were measured on this machine (8 cores, one thread for each
-ngspice run) in the CI run of section 1, on a clean clone with an empty HOME,
-on 2026-12-25. Bench times are wall times of one run while the other benches
-shared the cores.
+ngspice run) in the CI run of 2026-12-25 before the logic was halved, on a
+clean clone with an empty HOME. Bench times are wall times of one run while
+the other benches shared the cores. The CI run of section 1 took 46.8 min,
+but its machine also ran other work, so its times are not given here. The
+flow bench on the halved logic took 4 min 52 s alone on the idle machine.
 
 | Run | Time |
 | --- | --- |
