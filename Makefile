@@ -52,11 +52,31 @@ test: pytest signoff
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, the monitor's first because it is the
+# longest, each into its own log. Each log is printed whole, and each run
+# must exit 0 with SIGNOFF PASS or SIGNOFF OPEN as its last line.
+LOGS := build/logs
+
 signoff: cosim gds
+	@mkdir -p $(LOGS)
 	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > $(LOGS)/$$name.log 2>&1; echo $$? > $(LOGS)/$$name.status ) & \
+	done; \
+	wait; \
+	failed=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  cat $(LOGS)/$$name.log; \
+	  verdict=$$(tail -n 1 $(LOGS)/$$name.log); \
+	  status=$$(cat $(LOGS)/$$name.status 2>/dev/null || echo none); \
+	  case "$$status $$verdict" in \
+	    "0 SIGNOFF PASS"|"0 SIGNOFF PASS "*|"0 SIGNOFF OPEN"|"0 SIGNOFF OPEN "*) ;; \
+	    *) echo "$$config: exit $$status, last line '$$verdict'"; failed=1 ;; \
+	  esac; \
+	done; \
+	exit $$failed
 
 # Short benches at the crossing corners, outside CI
 CROSSINGS := benches/crossings/guasm_crossings.toml

@@ -55,9 +55,16 @@ cw_out trip_out vss1 2.9f
 cw_nx  next_out vss1 2.9f
 cw_tap tap_out  vss1 0.2f
 
+* The transient lasts 24 periods of the slowest ring that the ring_frequency
+* and ring_dfdv rows allow at this supply (220 MHz at 1.62 V, rising by
+* 300 MHz/V), and a measure past its end fails the run.
+.param t_stop = {2n + 24 / (220e6 + 300e6 * (vdd - 1.62))}
 .options sparse
+.tran 10p {t_stop}
 .control
-tran 5p 130n
+save v(clk_main) v(clk_step) v(xmain.xring.n3) v(vss1) v(half_level)
+run
+delete all
 
 * Frequency and df/dV
 let half = v(half_level)[0]

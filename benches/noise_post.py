@@ -6,7 +6,9 @@
 
 Each of the 2N transitions of a ring period is late by the stage's output
 noise over its edge rate. The errors add as a random walk over the window, and
-the count error, over T times df/dV, is the reading error.
+the count error, over T times df/dV, is the reading error. The stage's noise
+below 1/T, which the deck refers to its input as a supply error of one stage,
+is added in root-sum-square.
 """
 
 import math
@@ -16,7 +18,8 @@ import sys
 from pathlib import Path
 
 WINDOW_S = 4e-6
-NAMES = ("freq_hz", "dfdv_hz_per_v", "slew_rise_v_per_s", "slew_fall_v_per_s", "stage_noise_v", "stages")
+NAMES = ("freq_hz", "dfdv_hz_per_v", "slew_rise_v_per_s", "slew_fall_v_per_s", "stage_noise_v", "stages",
+         "slow_noise_mv_rms")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -57,10 +60,12 @@ def main():
         figures = read_figures(log.read_text(errors="replace"))
     except ValueError as error:
         sys.exit(f"noise_post: {error}")
-    noise = reading_noise_v(**figures)
-    window_jitter_s = noise * WINDOW_S * figures["dfdv_hz_per_v"] / figures["freq_hz"]
+    slow_mv = figures.pop("slow_noise_mv_rms")
+    jitter = reading_noise_v(**figures)
+    window_jitter_s = jitter * WINDOW_S * figures["dfdv_hz_per_v"] / figures["freq_hz"]
     print(f"window_jitter_ps = {window_jitter_s * 1e12:.6g}")
-    print(f"vn_mv_rms = {noise * 1e3:.6g}")
+    print(f"jitter_noise_mv_rms = {jitter * 1e3:.6g}")
+    print(f"vn_mv_rms = {math.hypot(jitter * 1e3, slow_mv):.6g}")
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -21,7 +22,13 @@ CASES = Path(__file__).resolve().parent / "cases" / "noise"
 # 10 * (0.1 ps)^2. Over 4 us at 400 MHz (1600 periods) the window jitter is
 # sqrt(1600 * 10) * 0.1 ps = 12.65 ps, the count error 400e6 * 12.65 ps =
 # 5.06e-3, and the reading error 5.06e-3 / (4 us * 400 MHz/V) = 3.162 uV.
-EXPECTED_MV = 3.16228e-3
+# With the slow part of 4 uV the total is sqrt(3.162^2 + 4^2) = 5.099 uV.
+JITTER_MV = 3.16228e-3
+EXPECTED_MV = 5.09902e-3
+
+
+def printed(text, name):
+    return float(re.search(rf"(?m)^{name} = (\S+)$", text).group(1))
 
 
 def run(folder):
@@ -33,8 +40,16 @@ def test_known_answer(tmp_path):
     (tmp_path / "run.log").write_text((CASES / "good.txt").read_text())
     done = run(tmp_path)
     assert done.returncode == 0, done.stderr
-    value = float(done.stdout.split("vn_mv_rms =")[1].split()[0])
-    assert value == pytest.approx(EXPECTED_MV, rel=1e-3)
+    assert printed(done.stdout, "vn_mv_rms") == pytest.approx(EXPECTED_MV, rel=1e-3)
+    assert printed(done.stdout, "jitter_noise_mv_rms") == pytest.approx(JITTER_MV, rel=1e-3)
+
+
+def test_slow_part_adds_in_root_sum_square(tmp_path):
+    text = (CASES / "good.txt").read_text().replace("slow_noise_mv_rms = 4.000000e-03", "slow_noise_mv_rms = 8.000000e-03")
+    (tmp_path / "run.log").write_text(text)
+    done = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert printed(done.stdout, "vn_mv_rms") == pytest.approx(math.hypot(JITTER_MV, 8e-3), rel=1e-3)
 
 
 def test_scales_with_noise_and_edge_rate():
@@ -65,7 +80,7 @@ def test_missing_log_fails(tmp_path):
     assert "missing" in done.stderr
 
 
-@pytest.mark.parametrize("case", ["missing.txt", "garbled.txt"])
+@pytest.mark.parametrize("case", ["missing.txt", "garbled.txt", "no_slow.txt"])
 def test_bad_input_fails(tmp_path, case):
     (tmp_path / "run.log").write_text((CASES / case).read_text())
     done = run(tmp_path)
