@@ -31,8 +31,14 @@ xshaper lvl_out ring_clk vdd vss guasm_shaper
 xload   ring_clk vss vss vdd vdd clk_out sky130_fd_sc_hd__clkbuf_16
 xloadg  clk_out  vss vss vdd vdd clk_out_gray sky130_fd_sc_hd__clkbuf_8
 
+* Stop 24 periods of the slowest corner's ring after the enable (236 MHz at
+* 1.62 V, 387 MHz at 1.98 V), about 10% past rise 21, so that a slower ring
+* fails its measures.
+.param fslow = {236e6 + (vdd - 1.62) * 420e6}
+.param tstop = {2n + 24 / fslow}
 .options reltol=1e-4
-.tran 5p 130n
+.save v(lvl_out)
+.tran 5p {tstop}
 
 * Frequency over 16 periods at the level shifter output
 .meas tran t1 when v(lvl_out)=half rise=5

@@ -46,8 +46,14 @@ xgalt  load_alt vss vss vdd vdd gray_alt  sky130_fd_sc_hd__clkbuf_8
 
 * Steps up to 10 ps move the frequency by under 0.03% from 5 ps runs, in
 * 60% of their time.
+* Stop 24 periods of the slowest corner's ring after the enable (236 MHz at
+* 1.62 V, 387 MHz at 1.98 V), about 10% past rise 21, so that a slower ring
+* fails its measures.
+.param fslow = {236e6 + (vdd - 1.62) * 420e6}
+.param tstop = {2n + 24 / fslow}
 .options reltol=1e-4
-.tran 5p 130n 0 10p
+.save v(clk_main) v(clk_step) v(clk_alt)
+.tran 5p {tstop} 0 10p
 
 * Frequency over 16 periods after the start
 .meas tran main_t1 when v(clk_main)=half rise=5
