@@ -31,12 +31,13 @@ xdut   vdd1 vcal vss1 vdd vss sel off ring_en ring_clk guasm_afe
 xload  ring_clk vss vss vdd vdd clk_out sky130_fd_sc_hd__clkbuf_16
 xloadg clk_out  vss vss vdd vdd clk_out_gray sky130_fd_sc_hd__clkbuf_8
 
-* The transient lasts 24 periods of the slowest ring that the ring_frequency
-* and ring_dfdv rows allow at this supply (220 MHz at 1.62 V, rising by
-* 300 MHz/V), and a measure past its end fails the run.
-.param t_end = {2n + 24 / (220e6 + 300e6 * (vdd - 1.62))}
+* Stop 24 periods of the slowest corner's ring after the enable (236 MHz at
+* 1.62 V, 387 MHz at 1.98 V), about 10% past rise 21, so that a slower ring
+* fails its measures.
+.param fslow = {236e6 + (vdd - 1.62) * 420e6}
+.param tstop = {2n + 24 / fslow}
 .options reltol=1e-4
-.tran 5p {t_end}
+.tran 5p {tstop}
 .control
 save v(ring_clk) v(half_level) i(vsense)
 run

@@ -55,12 +55,13 @@ cw_out trip_out vss1 2.9f
 cw_nx  next_out vss1 2.9f
 cw_tap tap_out  vss1 0.2f
 
-* The transient lasts 24 periods of the slowest ring that the ring_frequency
-* and ring_dfdv rows allow at this supply (220 MHz at 1.62 V, rising by
-* 300 MHz/V), and a measure past its end fails the run.
-.param t_stop = {2n + 24 / (220e6 + 300e6 * (vdd - 1.62))}
+* Stop 24 periods of the slowest corner's ring after the enable (236 MHz at
+* 1.62 V, 387 MHz at 1.98 V), about 10% past rise 21, so that a slower ring
+* fails its measures.
+.param fslow = {236e6 + (vdd - 1.62) * 420e6}
+.param tstop = {2n + 24 / fslow}
 .options sparse
-.tran 10p {t_stop}
+.tran 10p {tstop}
 .control
 save v(clk_main) v(clk_step) v(xmain.xring.n3) v(vss1) v(half_level)
 run

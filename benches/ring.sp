@@ -46,6 +46,7 @@ xgalt  load_alt vss vss vdd vdd gray_alt  sky130_fd_sc_hd__clkbuf_8
 
 * Steps up to 10 ps move the frequency by under 0.03% from 5 ps runs, in
 * 60% of their time.
+
 * Stop 24 periods of the slowest corner's ring after the enable (236 MHz at
 * 1.62 V, 387 MHz at 1.98 V), about 10% past rise 21, so that a slower ring
 * fails its measures.
