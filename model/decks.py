@@ -6,6 +6,14 @@ import dataclasses
 import os
 import re
 
+# Each transient starts at its operating point, which holds still, so the
+# first rail step or enable comes after a short lead and not after 5 ns idle
+# at 5 ps steps. Everything after it runs as before, shifted in time. A
+# sampled run's points came out the same to ten digits but the first, 0.8 ppm
+# off; of the 56 points of a nominal run at tt, three moved by 6 to 14 ppm on
+# the shifted time steps, and every figure stayed within 0.00011 points
+# (2026-12-25).
+LEAD    = 0.5e-9      # from the operating point to the first step of the rail
 SETTLE  = 1.2e-9      # after each step of the rail
 START   = 5e-9        # enable to a header's first window
 PERIODS = 1           # ring periods in each of a point's two timings
@@ -17,11 +25,17 @@ GAP     = 4e-9        # both headers off at a swap
 RELTOL   = 1e-4
 MAX_STEP = 5e-12
 
-# Steady runs, timed as the core bench times its 16 periods
-STEADY_ENABLE = 2e-9
-STEADY_RISES  = (5, 21)
-STEADY_START  = 6e-9   # enable to the first edge, with margin
-STEADY_MARGIN = 0.97   # on the stepped transient's frequency at the same point
+# Steady runs, each timed over 8 periods from both edges from the third
+# crossing of the level shifter's output, as a point is timed. Only the first
+# crossing, the ring's start, runs fast (1.3 to 7.7 ppm); from the second on
+# 8 periods agree with runs of 30 to 75 periods within 1.3 ppm at both
+# headers, 1.62, 1.80 and 1.98 V and every corner (18 runs, 2026-12-25),
+# below the 2 ppm that the six digits of the printed frequency resolve.
+STEADY_ENABLE  = LEAD
+STEADY_FIRST   = 3      # first crossing timed
+STEADY_PERIODS = 8
+STEADY_START   = 6e-9   # enable to the first edge, with margin
+STEADY_MARGIN  = 0.97   # on the stepped transient's frequency at the same point
 
 # Ring frequency at 1.58 V and its rise per volt above that, for each process
 # at -40, 27 and 105 C, from the model's fits to the extracted core (sweep
@@ -104,7 +118,7 @@ def _circuit(title, header_path, netlist_path, vdd_clean, sources):
 
 def deck(header_path, netlist_path, steps, process, temp, vdd_idle, vss1, vdd_clean, title="GUASM model fit points"):
     """One transient: every PA step, a swap, then every PB step, each timed on the ring tap."""
-    time = 5e-9
+    time = LEAD
     sense, level, ground = [(0, vdd_idle)], [(0, 1.80)], [(0, vss1)]
     select = {"pa": [(0, 0)], "pb": [(0, 0)]}
     enable = [(0, 0)]
@@ -188,18 +202,31 @@ def point_lines(number, step, opens, closes, temp, start="nan"):
     ]
 
 
+def steady_crossings():
+    """The four crossings of a steady run's two timings, the later two whole periods after the earlier."""
+    first = STEADY_FIRST
+    return first, first + 1, first + 2 * STEADY_PERIODS, first + 2 * STEADY_PERIODS + 1
+
+
 def steady_stop(hertz):
-    return STEADY_ENABLE + STEADY_START + (STEADY_RISES[1] + 0.5) / (STEADY_MARGIN * hertz)
+    """Enable and start, then half a period a crossing up to the last timed and half a period more."""
+    last = steady_crossings()[-1]
+    return STEADY_ENABLE + STEADY_START + (last / 2 + 0.5) / (STEADY_MARGIN * hertz)
 
 
 def steady_deck(header_path, netlist_path, runs, temp, vdd_idle, vss1, vdd_clean, title="GUASM model steady runs"):
     """One transient a (mode, level, expected frequency) run, each from its own operating point, timed at the level shifter."""
     sources = {"vss1": f"{vss1:g}", "sense": f"dc {vdd_idle:g}", "level": "dc 1.8", "pa": "dc 0", "pb": "dc 0",
                "enable": f"pwl 0 0 {STEADY_ENABLE:g} 0 {STEADY_ENABLE + 0.1e-9:g} {vdd_clean:g}"}
-    lines = _circuit(title, header_path, netlist_path, vdd_clean, sources)
-    lines += [".control", "set num_threads=1", "save v(lvl_out)"]
     half = f"{vdd_clean / 2:.6g}"
-    first, last = STEADY_RISES
+    lines = _circuit(title, header_path, netlist_path, vdd_clean, sources)
+
+    # Each run stops at its last timed crossing; its stop time is only the
+    # ceiling. Autostop checks the measure at every time point, which costs
+    # about 0.2 s on a run's 8000 points and would cost more than it saves
+    # on a stepped transient.
+    lines += steady_autostop(half)
+    lines += [".control", "set num_threads=1", "save v(lvl_out)"]
     for number, (mode, level, hertz) in enumerate(runs):
         rail, other = ("vsense", "vlevel") if mode == "pa" else ("vlevel", "vsense")
         lines += [
@@ -207,12 +234,24 @@ def steady_deck(header_path, netlist_path, runs, temp, vdd_idle, vss1, vdd_clean
             f"alter {other} dc = {vdd_idle if mode == 'pb' else 1.80:.6g}",
             f"alter vsela dc = {vdd_clean if mode == 'pa' else 0:g}",
             f"alter vselb dc = {vdd_clean if mode == 'pb' else 0:g}",
-            f"tran {MAX_STEP:g} {steady_stop(hertz):.9g}",
-            f"meas tran s1_{number} when v(lvl_out)={half} rise={first}",
-            f"meas tran s2_{number} when v(lvl_out)={half} rise={last}",
-            f"let g_{number} = {last - first} / (s2_{number} - s1_{number})",
-            f"echo steady {number} {mode} {level:.6g} {temp:g} {vss1:.6g} $&g_{number}",
+            *steady_lines(number, mode, level, hertz, temp, vss1, half),
             "destroy all",
         ]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def steady_autostop(half):
+    """Netlist lines that end each steady run at its last timed crossing."""
+    return [".options autostop", f".meas tran last_crossing when v(lvl_out)={half} cross={steady_crossings()[-1]}"]
+
+
+def steady_lines(number, mode, level, hertz, temp, vss1, half):
+    """One steady run's transient and its two timings on v(lvl_out), echoed as a steady line."""
+    return [
+        f"tran {MAX_STEP:g} {steady_stop(hertz):.9g}",
+        *(f"meas tran s{index}_{number} when v(lvl_out)={half} cross={cross}"
+          for index, cross in enumerate(steady_crossings(), 1)),
+        f"let g_{number} = {2 * STEADY_PERIODS} / (s3_{number} - s1_{number} + s4_{number} - s2_{number})",
+        f"echo steady {number} {mode} {level:.6g} {temp:g} {vss1:.6g} $&g_{number}",
+    ]

@@ -40,7 +40,8 @@ def test_steady_known_answer():
     points = bench.parse_steady(case("steady_good.txt"), RUNS)
     assert [(item.mode, item.level) for item in points] == [(mode, level) for mode, level, _ in RUNS]
 
-    # Run 1 printed its rises 5 and 21 at 15.72680 and 56.58363 ns
+    # Run 1 printed its rises 5 and 21 at 15.72680 and 56.58363 ns (the earlier
+    # timing over 16 rises; the parser reads only the printed frequency)
     assert points[1].freq == pytest.approx(16 / (5.658363e-08 - 1.572680e-08), rel=1e-5)
     assert points[5].freq == pytest.approx(4.8002e8, rel=1e-9)
     assert points[3].temp == 27.0 and points[3].vss1 == 0.0
@@ -71,10 +72,13 @@ def test_steady_runs_take_the_held_frequency():
         bench.steady_runs([item for item in held if not (item.mode == "pb" and item.level == 1.80)])
 
 
-def test_steady_stop_covers_the_last_rise():
-    # 21.5 periods of a ring 3% slower, after the enable and the start
+def test_steady_stop_covers_the_last_crossing():
+    # Crossings 3 and 4, and 19 and 20 eight periods on; crossing 20 comes
+    # 9.5 periods after the first, and the stop allows 10.5 of a ring 3%
+    # slower after the enable and the start
+    assert decks.steady_crossings() == (3, 4, 19, 20)
     stop = decks.steady_stop(4e8)
-    assert stop == pytest.approx(2e-9 + 6e-9 + 21.5 / (0.97 * 4e8))
+    assert stop == pytest.approx(0.5e-9 + 6e-9 + 10.5 / (0.97 * 4e8))
     assert decks.steady_stop(2e8) > stop
 
 
@@ -83,7 +87,46 @@ def test_steady_deck_runs_each_point_from_its_own_operating_point():
     assert text.count("\ntran 5e-12 ") == 2
     assert "reltol=0.0001" in text
     assert "alter vsense dc = 1.62" in text and "alter vsela dc = 1.8" in text
-    assert "rise=5" in text and "rise=21" in text and "16 / (s2_1 - s1_1)" in text
+    assert "ven    en_src   0 pwl 0 0 5e-10 0 6e-10 1.8" in text
+    for cross in (3, 4, 19, 20):
+        assert f"when v(lvl_out)=0.9 cross={cross}\n" in text
+    assert "16 / (s3_1 - s1_1 + s4_1 - s2_1)" in text
+
+
+def test_steady_runs_stop_at_their_last_crossing():
+    # The netlist's one measure ends each run at crossing 20, before the
+    # control block's measures read it
+    text = decks.steady_deck(Path("h.spice"), "n.spice", RUNS, 27.0, 1.8, 0.0, 1.8)
+    netlist = text.split(".control")[0]
+    assert ".options autostop" in netlist
+    assert netlist.count(".meas ") == 1 and ".meas tran last_crossing when v(lvl_out)=0.9 cross=20" in netlist
+
+
+def test_steady_runs_parse_beside_the_autostop_measure():
+    # Autostop notes and the netlist measure's own line sit between the runs
+    found = case("steady_good.txt").splitlines()
+    text = []
+    for line in found:
+        if line.startswith("steady "):
+            text += ["Note: Autostop after 3.524036e-08 s, all measurement conditions are fulfilled.",
+                     "  Measurements for Transient Analysis", "last_crossing       =  3.52403e-08"]
+        text.append(line)
+    assert [point.freq for point in bench.parse_steady("\n".join(text), RUNS)] == \
+        [point.freq for point in bench.parse_steady(case("steady_good.txt"), RUNS)]
+
+
+def test_stepped_deck_starts_after_a_short_lead():
+    # The first rail step comes 0.5 ns after the operating point, the first
+    # header's select 0.5 ns after its edge and the enable 1 ns later; every
+    # window opens the same time after its step as before
+    steps = bench.sample_steps(0.0)
+    text, windows = decks.deck(Path("h.spice"), "n.spice", steps, "tt", 27.0, 1.8, 0.0, 1.8)
+    assert "vsense vdd1 vss1 pwl 0 1.8 5e-10 1.8 1e-09 1.65 " in text
+    assert "vsela  sela_src 0 pwl 0 0 1.5e-09 0 1.6e-09 1.8 " in text
+    assert "ven    en_src   0 pwl 0 0 2.5e-09 0 2.6e-09 1.8 " in text
+    assert windows[0][1] == pytest.approx(2.5e-9 + decks.START)
+    for (_, opens, _), (_, _, closes) in zip(windows[1:], windows):
+        assert opens == pytest.approx(closes + decks.SETTLE) or opens == pytest.approx(closes + decks.GAP + 1e-9 + decks.START)
 
 
 # ------------------------------------------------------------------------------
@@ -167,3 +210,19 @@ def test_point_that_outlasts_its_step_fails(tmp_path):
     done = subprocess.run(["ngspice", "-b", "slow.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     with pytest.raises(bench.BenchError):
         bench.parse_run(done.stdout, [step])
+
+
+def test_steady_lines_time_a_known_ring_and_stop_at_its_last_crossing(tmp_path):
+    # A 400 MHz sine about 0.9 V stands for the level shifter's output; the
+    # run stops just after crossing 20, 9.5 periods after the first at 0.625 ns
+    assert shutil.which("ngspice"), "ngspice is missing"
+    lines = ["known steady ring", "vout lvl_out 0 sin(0.9 0.9 400meg 0 0 90)", "rload lvl_out 0 1k",
+             ".options reltol=1e-4", *decks.steady_autostop("0.9"), ".control", "set num_threads=1", "save v(lvl_out)",
+             *decks.steady_lines(0, "pa", 1.80, 4e8, 27.0, 0.0, "0.9"), "print length(time)", "quit", ".endc", ".end"]
+    (tmp_path / "steady.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "steady.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert "Autostop after" in done.stdout
+    points = bench.parse_steady(done.stdout, [("pa", 1.80, 4e8)])
+    assert points[0].freq == pytest.approx(4e8, rel=2e-6)
+    stopped = float(done.stdout.split("Autostop after ")[1].split()[0])
+    assert 0.625e-9 + 9.5 / 4e8 < stopped < 0.625e-9 + 9.5 / 4e8 + 20e-12
