@@ -364,8 +364,12 @@ The findings are listed in the order of the review.
    * - B11
      - The start-up bench starts with the header already on.
      - Medium
-     - Not built yet: it comes with the run-cost repairs of the benches.
-     - startup, once the bench starts from every control low
+     - The bench starts from every control low and raises sel_cal and
+       ring_en together, with VCAL at 1.62 V behind the source's 5 ohm and
+       1 nH, and times start-up from that edge. It gave 4.63 ns at ss_cold,
+       3.31 ns at tt and 3.36 ns at ff_hot (signoff sim of 2026-12-25),
+       against 20 ns.
+     - startup (ss_cold) and startup_corners (every corner)
    * - B12
      - Read windows of 0 to 2 cycles give wrong readings marked valid
        (read_window = 1 saturates both slopes, read_window = 0 divides by
