@@ -261,7 +261,11 @@ their extracted layouts) or from the logic alone.
    * - header_offset: PA against PB on one core, 30 samples, 3 sigma
        (project)
      - -0.7 to 0.7 mV
-     - -0.052 to 0.050 mV (ff_hot)
+     - -0.052 to 0.049 mV (ff_hot)
+     - extracted blocks (header offset bench)
+   * - header_offset_nominal: PA against PB without mismatch (project)
+     - -0.7 to 0.7 mV
+     - -0.00016 to 0.0019 mV (every corner)
      - extracted blocks (header offset bench)
    * - dc_nominal: the DC figure at tt without samples (project)
      - at most 8 mV
@@ -285,16 +289,14 @@ their extracted layouts) or from the logic alone.
      - 0.175 ns (slow library)
      - routed logic (flow bench)
 
-Two figures are printed beside these rows without a limit: the held
-stage's input-referred noise from 1 kHz to 250 kHz (noise_slow, 0.062 mV
-rms at tt and 0.063 at ss_cold, schematic held stage) and the header offset
-without mismatch (header_offset_nominal, -0.00002 to 0.0053 mV over the
-corners, extracted blocks). signoff labels every row that simulates
-transistors "configured", its word in a configuration of kind models for a
-run on no schematic, because every block and kit cell of those runs comes
-from its extracted layout. The drawn shaper's own row, shaper_duty (40 to
-60% at 650 MHz), is judged at every corner on the extracted shaper by
-``signoff run signoff/guasm_shaper.toml`` (section 9).
+One figure is printed beside these rows without a limit: the held stage's
+input-referred noise from 1 kHz to 250 kHz (noise_slow, 0.062 mV rms at tt
+and 0.063 at ss_cold, schematic held stage). signoff labels every row that
+simulates transistors "configured", its word in a configuration of kind
+models for a run on no schematic, because every block and kit cell of those
+runs comes from its extracted layout. The drawn shaper's own row,
+shaper_duty (40 to 60% at 650 MHz), is judged at every corner on the
+extracted shaper by ``signoff run signoff/guasm_shaper.toml`` (section 9).
 
 4.2 Corners
 -----------

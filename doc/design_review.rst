@@ -111,10 +111,12 @@ The findings are listed in the order of the review.
      - A header fault aimed at the 90-run mismatch row would add about 45
        minutes to CI.
      - Serious
-     - The header fault is aimed at a typical-corner row of one model run,
-       header_offset_model (see W2), never at the mismatch row.
-     - The header_width fault in ``signoff run`` (one model run at tt), and
-       the CI time recorded in the README
+     - The header fault is aimed at the offset without mismatch,
+       header_offset_nominal (see W2), one header offset run a corner,
+       never at the mismatch row.
+     - The header_width fault in ``signoff run`` (three header offset runs,
+       6.3 to 12.5 mV against at most 0.7), and the CI time recorded in the
+       README
    * - DR10
      - The DC budget used the typical current, and left out the model fit.
      - Serious
@@ -219,10 +221,11 @@ The findings are listed in the order of the review.
        1 mV, well inside 8 mV.
      - Serious
      - The planted fault halves PB's finger width in both the layout script
-       and the netlist, and is aimed at header_offset_model (the model's
-       fitted PA to PB offset at tt, at most 0.7 mV).
+       and the netlist, and is aimed at header_offset_nominal (PA against PB
+       on one extracted core without mismatch, -0.7 to 0.7 mV at every
+       corner).
      - The header_width fault in ``signoff run``, caught by
-       header_offset_model
+       header_offset_nominal at every corner
    * - W3
      - With the clean domain absent at ff_hot, each up-shifter's power-up
        pull PMOS (gate at vdd) holds VDD1 over vss, 2.08 V, across its

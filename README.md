@@ -67,7 +67,8 @@ runs on a schematic.
 | powerup_headers_off: largest Vsg of PA and PB | at most 0.3 V | 0.074 V | ss_cold | extracted blocks |
 | ring_dfdv: df/dV of the ring | at least 300 MHz/V | 333.1 MHz/V | ss_cold, 105 C, 1.98 V | extracted blocks |
 | vss1_shift: VSS1 at 0 against 100 mV, as a reading shift | at most 0.95 mV | 0.0049 mV | ff_hot, 105 C, 1.98 V | extracted blocks |
-| header_offset: PA against PB on one core, 30 samples, 3 sigma | -0.7 to 0.7 mV | -0.052 to 0.050 mV | ff_hot | extracted blocks |
+| header_offset: PA against PB on one core, 30 samples, 3 sigma | -0.7 to 0.7 mV | -0.052 to 0.049 mV | ff_hot | extracted blocks |
+| header_offset_nominal: PA against PB without mismatch | -0.7 to 0.7 mV | -0.00016 to 0.0019 mV | every corner | extracted blocks |
 | dc_nominal: the DC figure at tt without samples | at most 8 mV | 1.625 mV | tt | model |
 | model_shape: held-out points of the stepped runs, both headers | at most 0.02% | 0.0033% | ss_cold | model and extracted blocks |
 | vss1_cross: calibrated at one VSS1, read at the other | at most 8 mV | 2.0 mV | ff_hot | model |
@@ -106,7 +107,6 @@ Figures printed beside these rows, gating nothing, are listed below.
 
 | Figure | Value | Where | Source |
 | --- | --- | --- | --- |
-| header_offset_nominal: offset without mismatch | -0.00002 to 0.0053 mV | every corner | extracted blocks |
 | model_temperature_shape: held-out points at the corner's other temperatures | 0.0078 to 0.0168% | every corner | model and extracted blocks |
 | noise_slow: held stage's input-referred noise, 1 kHz to 250 kHz | 0.062 mV rms (tt), 0.063 (ss_cold) | tt, ss_cold | schematic held stage |
 
@@ -195,7 +195,7 @@ shared the cores.
 | Ring bench, one run (three analog tops, 130 ns) | 112 to 143 s |
 | Model bench, nominal run (fit grid, held-out, VSS1 and temperature points, six steady runs) | 3.5 to 4.5 min; ngspice CPU 209 s (tt), 235 s (ss_cold), 188 s (ff_hot) |
 | Model bench, one mismatch sample | 17 to 32 s; ngspice CPU 16 to 30 s |
-| Header offset bench, one run | 30 to 45 s |
+| Header offset bench, one run (295 ns on one 20 ps grid) | 25 to 29 s; ngspice CPU 21 to 25 s (ss_cold, ff_hot) |
 | Noise bench | 99 s (tt), 183 s (ss_cold) |
 | Flow bench (OpenROAD flow on 3 threads, then three timing runs) | 7.9 min |
 | `signoff run signoff/guasm.toml`, spec check | 20.2 min |
