@@ -199,9 +199,11 @@ their extracted layouts) or from the logic alone.
      - at most 2 uA
      - 0.0003 uA (ff_hot)
      - extracted blocks (disabled bench)
-   * - startup: enable to the first full-swing shaper edge
+   * - startup: sel_cal and ring_en raised together from every control
+       low, VCAL at 1.62 V behind the source, to the first full-swing
+       shaper edge
      - at most 20 ns
-     - 3.60 ns (ss_cold)
+     - 4.63 ns (ss_cold; 3.31 at tt and 3.36 at ff_hot, startup_corners)
      - extracted blocks (startup bench)
    * - calibration_time: reset release to cal_done, 8 us windows, settle 50
      - at most 30 us
@@ -400,13 +402,14 @@ ngspice has no periodic noise analysis and its devices are silent in
 transient, so the noise is an estimate. The noise bench runs .noise on one
 ring stage held at its trip point, takes its output noise over its edge rate
 as edge jitter that adds from edge to edge over the window, and converts it
-to a reading through df/dV. The noise row gives 0.030 mV rms at tt and 0.021 mV rms at ss_cold,
-against 0.5 mV rms. Much of the stage's output
-noise lies below 1/T of the window, where a slow offset moves the rising
-and falling crossings of a node in opposite directions and largely cancels
-over a period, so the row overstates that part. noise_slow counts instead
-the stage's input-referred noise from 1 kHz to 250 kHz one to one as a
-supply error. The held stage is the schematic's, because no stage of the
+to a reading through df/dV. Much of the stage's output noise lies below
+1/T of the window, where a slow offset moves the rising and falling
+crossings of a node in opposite directions and largely cancels over a
+period, so that part overstates the jitter. The stage's input-referred
+noise from 1 kHz to 250 kHz (noise_slow) is therefore also counted one to
+one as a supply error of one stage and added in root-sum-square. The noise
+row gives 0.069 mV rms at tt (0.030 from jitter, 0.062 slow) and 0.066 mV
+rms at ss_cold (0.021 and 0.063), against 0.5 mV rms. The held stage is the schematic's, because no stage of the
 drawn ring can be held at its trip point, while the edge rates and df/dV
 come from the extracted ring. A steady input read in 4 us windows also
 dithers between two codes by count quantisation, 0.165 mV rms in the logic
@@ -537,23 +540,22 @@ so 250 ns windows still keep up (droop_stretch).
 
 The figures of this datasheet come, unless a section names another run,
 from ``.ci/run`` on a clean clone with an empty HOME (2026-12-25, 8 cores,
-46.8 minutes on a machine that also ran other work). It ran the project's
-tests and ``signoff run`` on the three configurations, and each ended in
-SIGNOFF PASS. ``signoff run signoff/guasm.toml`` met all 30 rows, and the
-three planted faults (ring
-load unit, header width, Gray decode) were each caught by the row it aims
-at. ``signoff run signoff/guasm_core.toml`` passed DRC, LVS and extraction
-of the drawn core, its row and its planted contact-spacing fault, and
-``signoff run signoff/guasm_shaper.toml`` passed DRC, LVS and extraction of
-the drawn shaper and shaper_duty at every corner.
+19.4 minutes). It ran the project's tests and ``signoff run`` on the three
+configurations side by side, and each ended in SIGNOFF PASS. ``signoff run
+signoff/guasm.toml`` met all 32 rows, and the header-width and Gray-decode
+faults were each caught by the row it aims at. ``signoff run
+signoff/guasm_core.toml`` passed DRC, LVS and extraction of the drawn core
+and the drawn shaper, core_frequency at every corner with the shaper and
+the kit cells from their extracted layouts, and its planted
+contact-spacing and ring-load faults. ``signoff run
+signoff/guasm_shaper.toml`` passed DRC, LVS and extraction of the drawn
+shaper and shaper_duty at every corner.
 
 The open list (signoff/pending) holds the project's goal of 0.1 ns of slow
 setup slack (0.018 ns reached, section 8), the aim of about 500 flops for
-the logic (566 reached), the model bench's nominal CPU
-time (188 to 235 s against a 100 s budget), the other bench run times that
-exceed the architecture's budgets, and the CI job's time, which exceeds its
-budget on 8 cores and was not measured on 2. The following are not checked,
-and are stated here so that a user does not read them as checked.
+the logic (566 reached), and the runs that still exceed the architecture's
+run-time budgets for two cores, each with its figure. The following are not
+checked, and are stated here so that a user does not read them as checked.
 
 - The logic's routed layout is checked by the flow's own detailed router
   (route_violations) and timed in three libraries, but it is not put through
@@ -566,5 +568,5 @@ and are stated here so that a user does not read them as checked.
 - The reading error and frequency plots of sections 5 and 6 come from an
   earlier ``make sweep`` run, before the model's temperature terms were
   fitted on both headers and its tolerance tightened, and were not redrawn.
-- The CI job was timed on 8 cores only (46.8 minutes, beside other work),
-  and its CPU time was not recorded.
+- The ring-load fault is caught by core_frequency at tt and ss_cold only:
+  at ff_hot the loaded ring still runs at 227 to 400 MHz, inside the row.

@@ -392,19 +392,28 @@ The findings are listed in the order of the review.
        off, ring stopped). Synthesis keeps the state's binary code, because
        FSM extraction would drop the unused codes. This table, the failure
        notes and the SDC's comments carry the current skew, slacks and Gray
-       maximum delay. The header offset bench's window check, the core
-       configuration's extracted shaper and the noise sum come with the
-       run-cost repairs of the benches.
+       maximum delay. The header offset bench checks that each window
+       closes before the next header change and prints an offset of
+       1000 mV otherwise. The core configuration runs the drawn shaper and
+       the kit cells from their extracted layouts. The noise row adds the
+       slow part (noise_slow) to the jitter part in root-sum-square, and the
+       bench prints both.
      - The logic bench's unused_state_to_fault check, which deposits each of
-       the six unused codes during measurement
+       the six unused codes during measurement; header_offset and
+       header_offset_nominal; ``signoff run signoff/guasm_core.toml``; noise
+       and noise_slow
    * - B14
      - The job no longer fits a two-core machine.
      - Serious
      - In part. The logic is halved to 566 flops after synthesis, and the
-       flow bench took 4.9 min on an idle 8-core machine (GUASM design
-       failures, sections 23 and 24). The rest comes with the run-cost
-       repairs of the benches.
-     - The run-time table of the README
+       flow bench took 4.9 min on an idle 8-core machine. The faults are
+       aimed at the drawn core's frequency row and at header_offset_nominal,
+       the transients stop at 24 periods of the slowest ring and save only
+       the measured nodes, the model bench's runs are shorter, and the three
+       configurations run side by side (GUASM design failures, sections 23
+       to 25). The job still took 60.6 min on two cores and 19.4 min on 8,
+       against 25 and 15, and stands on the open list.
+     - The run-time table of the README, with the CPU of the whole job
    * - M1
      - Probes on VSS1 levels 100 mV apart cannot share one calibration
        reference (one reads 1.95 V as 2.05 V).

@@ -732,3 +732,64 @@ run may use, up to 8, and idle threads sleeping. On an idle 8-core machine
 the flow bench took 4.9 min (4 min 52 s, with 16.9 min of CPU). It was
 not timed on two cores, where its CPU time alone comes to about 8.5 min
 against the architecture's 5 minutes; that stands on the open list.
+
+25. Bench runs over their two-core budgets
+==========================================
+
+The architecture's budgets for a job on two cores (section 7) were missed
+by most of the transistor benches, because their transients ran at fine
+steps well past the last edge that they measure, and because two planted
+faults reran costly benches at every corner.
+
+*Fixes.* Each was compared, before and after, at one corner with the same
+netlists. The runs were made on the 8-core machine while other work ran on
+it, so the times are ngspice CPU times of single runs.
+
+- Ring and core benches: the transient stops 24 periods of the slowest
+  corner's ring after the enable (236 MHz at 1.62 V, 387 MHz at 1.98 V), so
+  that a slower ring fails its measures, and only the measured nodes are
+  saved. At tt the four points of the ring bench took 32 to 59 s against 61
+  to 79 s, with every frequency, df/dV and VSS1 shift the same to every
+  printed digit at all 12 points of every corner.
+- Noise, active current and start-up benches: the same stop time, 10 ps
+  steps in the noise bench's transient, and only the measured nodes saved.
+  The noise figures moved by at most 0.1%, the active current not at all.
+- Header offset bench: windows of 80 ns, enough for 17 periods down to
+  212 MHz, on a 295 ns timeline instead of 340 ns, every step held at 20 ps.
+  Under the simulator's own step control the steps differed from window to
+  window and moved mismatch samples by up to 0.03 mV from 5 ps runs; on one
+  grid nine runs lay within 0.008 mV of them. 21 to 25 s against 24 to 33 s
+  at ss_cold and ff_hot. 28 of the 30 samples moved by under 0.005 mV, and
+  the two that moved more (0.0062 and 0.0069 mV) lie on either side of
+  their 5 ps runs. The 3 sigma bounds moved from -0.05216 and 0.05008 mV to
+  -0.05215 and 0.04950 mV.
+- Model bench: each transient starts 0.5 ns after its operating point
+  instead of 5 ns, and each steady run is timed over 8 periods from both
+  edges from its third crossing and stops there, which agreed with runs of
+  30 to 75 periods within 1.3 ppm. A nominal run simulates 71% of its old
+  time (182 against 223 s of CPU at tt), with every figure within 0.00011
+  percentage points; a sampled run 94%.
+- The ring-load fault is aimed at the drawn core's frequency row and the
+  header-width fault at header_offset_nominal, which now holds the same
+  bounds as header_offset at every corner. The header-width fault is caught
+  at every corner (6.3 to 12.5 mV); the ring-load fault is caught at tt and
+  ss_cold, where the slow ring fails its measures, and not at ff_hot, where
+  the loaded ring still runs at 227 to 400 MHz, as it was not before either.
+
+*Result.* Timed one at a time on one otherwise unused core of the 8-core
+machine while the two-core CI job ran on two others, at one corner each: a
+ring run at tt, -40 C, 1.62 V took 54 s against 71 s, a header offset run at
+ff_hot 26 s against 35 s, the noise bench at ss_cold 126 s against 185 s,
+the start-up bench at ss_cold 25 s against 40 s and the active current at
+tt 25 s against 41 s, every figure as listed above. The header offset runs
+(8 s), the sampled model runs (6 s), the ring runs (25 s) and the noise,
+start-up and active current runs (20 s) still miss their budgets. The
+header offset and sampled model runs need fewer periods a window or coarser
+steps, which would move their figures beyond the bench's accuracy. Of the
+noise bench's 128 s at ss_cold, the sweep that finds the held stage's trip
+point takes 97 s in signoff's runs, which use ngspice's HSPICE
+compatibility mode and step gmin at each of its 601 points, against about a
+second in a plain ngspice run of the same deck; a coarse sweep and a fine
+one on the same 2 mV grid around the crossing would find the same point in
+about a sixth of the points, and has not been tried. They stand on the open
+list.

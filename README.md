@@ -50,10 +50,10 @@ runs on a schematic.
 | dc_accuracy_stretch: the same at tt without samples | at most 4 mV | 1.625 mV | tt | model |
 | droop: second 500 ns window after a 100 mV step | at most 25 mV | 3.125 mV | tt | model |
 | droop_stretch: second 250 ns window | at most 25 mV | 4.75 mV | tt | model |
-| noise: estimate from .noise at a 4 us window | at most 0.5 mV rms | 0.030 mV rms | tt | extracted ring, schematic held stage |
+| noise: estimate from .noise at a 4 us window, jitter and slow part in root-sum-square | at most 0.5 mV rms | 0.069 mV rms | tt | extracted ring, schematic held stage |
 | active_current: from VDD1, tt, 1.80 V | at most 150 uA | 108.0 uA | tt | extracted blocks |
 | disabled_current: from VDD1, ff, 1.98 V, 105 C | at most 2 uA | 0.0003 uA | ff_hot | extracted blocks |
-| startup: enable to first full-swing shaper edge | at most 20 ns | 3.60 ns | ss_cold | extracted blocks |
+| startup: sel_cal and ring_en raised together from every control low, VCAL at 1.62 V behind the source, to the first full-swing shaper edge | at most 20 ns | 4.63 ns | ss_cold (every corner in startup_corners) | extracted blocks |
 | calibration_time: 8 us windows, settle 50 | at most 30 us | 26.31 us | every corner | logic against the model |
 | model_agreement: steady extracted runs at 1.62, 1.80, 1.98 V, both headers | at most 1% | 0.0019% | ff_hot | model and extracted blocks |
 | drift: reading shift per degree after calibration at 27 C | reported | -0.90 to -0.74 mV/C | ff_hot, ss_cold (tt -0.82) | model |
@@ -119,7 +119,7 @@ Figures printed beside these rows, gating nothing, are listed below.
 
 | Figure | Value | Where | Source |
 | --- | --- | --- | --- |
-| model_temperature_shape: held-out points at the corner's other temperatures | 0.0078 to 0.0168% | every corner | model and extracted blocks |
+| model_temperature_shape: held-out points at the corner's other temperatures | 0.0078 to 0.0167% | every corner | model and extracted blocks |
 | noise_slow: held stage's input-referred noise, 1 kHz to 250 kHz | 0.062 mV rms (tt), 0.063 (ss_cold) | tt, ss_cold | schematic held stage |
 
 The noise row follows the specification's method. The held stage's output
@@ -128,11 +128,13 @@ over the window. Much of the stage's output noise lies below 1/T of the
 window (4.1 of 6.5 mV rms between 1 kHz and 250 kHz at tt, 5.2 of 5.6 mV
 rms at ss_cold, printed by the noise bench as slow_stage_noise_v and
 stage_noise_v). There a slow offset on a node moves its rising and falling
-crossings in opposite directions and cancels over a period, so the row
-overstates that part. A
-slow offset at a stage's input shifts its delay as a supply change does,
-so noise_slow counts the stage's input-referred noise from 1 kHz to 1/T one
-to one as a supply error of one stage. The held stage is the schematic's,
+crossings in opposite directions and cancels over a period, so the jitter
+part overstates it. A slow offset at a stage's input shifts its delay as a
+supply change does, so noise_slow counts the stage's input-referred noise
+from 1 kHz to 1/T one to one as a supply error of one stage, and the noise
+row adds it to the jitter part in root-sum-square (0.030 and 0.062 mV rms at
+tt, the post script printing the first as jitter_noise_mv_rms). The held
+stage is the schematic's,
 because no stage of the drawn ring can be held at its trip point, while the
 edge rates and df/dV come from the extracted ring.
 
@@ -194,44 +196,49 @@ SKY130) describes the IP for its user.
 
 ## 5. Run times
 
-The times below were measured on this machine (8 cores, one thread for each
-ngspice run) in the CI run of 2026-12-25 before the logic was halved, on a
-clean clone with an empty HOME. Bench times are wall times of one run while
-the other benches shared the cores. The CI run of section 1 took 46.8 min,
-but its machine also ran other work, so its times are not given here. The
-flow bench on the halved logic took 4 min 52 s alone on the idle machine.
+The times below come from two runs of `.ci/run` on a clean clone with an
+empty HOME on this 8-core machine on 2026-12-25, one on all 8 cores (the CI
+run of section 1) and one pinned to two of them (`taskset -c 0,1`). The
+machine ran nothing else during the first, and only single bench runs on
+two of its other cores during the second. Both ended with every configuration in SIGNOFF
+PASS. The three configurations run side by side, one thread for each ngspice
+run and one for each core for the flow, so a bench's time is the wall time of
+one run while the others shared the cores.
 
-| Run | Time |
-| --- | --- |
-| Whole circuit, every block extracted, tt (4.6 us transient) | 10.0 min |
-| Whole circuit, ss_cold | 9.3 min |
-| Whole circuit, ff_hot | 11.5 min |
-| Ring bench, one run (three analog tops, 130 ns) | 112 to 143 s |
-| Model bench, nominal run (fit grid, held-out, VSS1 and temperature points, six steady runs) | 3.5 to 4.5 min; ngspice CPU 209 s (tt), 235 s (ss_cold), 188 s (ff_hot) |
-| Model bench, one mismatch sample | 17 to 32 s; ngspice CPU 16 to 30 s |
-| Header offset bench, one run (295 ns on one 20 ps grid) | 25 to 29 s; ngspice CPU 21 to 25 s (ss_cold, ff_hot) |
-| Noise bench | 99 s (tt), 183 s (ss_cold) |
-| Flow bench (OpenROAD flow on 3 threads, then three timing runs) | 7.9 min |
-| `signoff run signoff/guasm.toml`, spec check | 20.2 min |
-| `signoff run signoff/guasm.toml`, the three planted faults | 7.6 min |
-| `signoff run signoff/guasm_core.toml` and `guasm_shaper.toml`, whole | under 2 min each |
-| Whole `.ci/run` | 30.2 min |
+| Run | 8 cores | Two cores | Budget, two cores |
+| --- | --- | --- | --- |
+| Whole circuit, one corner (4.6 us transient, every block extracted) | 9.5 to 11.7 min | 10.1 to 13.4 min | 5 min |
+| Ring bench, one run (three analog tops) | 60 to 156 s | 31 to 116 s | 25 s |
+| Model bench, nominal run | 183 to 233 s | 145 to 187 s (ngspice CPU 137 to 180 s) | 100 s |
+| Model bench, one mismatch sample | 17 to 26 s | 16 to 27 s | 6 s |
+| Header offset bench, one run | 25 to 46 s | 22 to 50 s | 8 s |
+| Noise bench | 53 s (tt), 160 s (ss_cold) | 49 s (tt), 120 s (ss_cold) | 20 s |
+| Start-up bench | 23 to 25 s | 21 to 22 s | 20 s |
+| Active current bench | 20 s | 19 s | 20 s |
+| Disabled current, power-up, logic bench, reset test | 2 to 20 s | 1 to 18 s | 20 s |
+| Flow bench | 6.9 min | 13.2 min | 5 min |
+| Drawn core bench, one run | 33 to 81 s | 36 to 100 s | |
+| `signoff run signoff/guasm.toml`, spec check | 18.0 min | 58.5 min | |
+| `signoff run signoff/guasm.toml`, header-width and Gray-decode faults | 29 s | 70 s | |
+| `signoff run signoff/guasm_core.toml`, spec check and faults | 4.3 min | 15.3 min | |
+| Whole `.ci/run`, wall | 19.4 min | 60.6 min | 25 min (15 on 8 cores) |
+| Whole `.ci/run`, user plus system CPU | 133.9 min | 119.1 min | |
 
-The whole-circuit run allows 25 ps steps at a relative tolerance of 2e-3,
-which gives the read counts of a 10 ps run at the default tolerance at
-every corner in just over half its time, and the ring bench 10 ps steps
-(GUASM design failures, section 20). Run times move a good deal with what else
-runs: a run beside the other benches took up to 1.8 times as long as alone,
-the flow took 8 to 21 minutes in four CI runs, and the project's CI
-machine ran an earlier job 1.7 times as slowly as this one. Each bench's
-time-out is about three times the longest run seen here.
+Alone on an idle machine the flow bench took 4 min 52 s on 8 threads
+(section 1). Timed one at a time on one core of the same machine, the
+repaired benches took a ring run 54 s (71 s before), a header offset run
+26 s (35 s), the noise bench at ss_cold 126 s (185 s), the start-up bench
+25 s (40 s) and the active current 25 s (41 s), with their figures as
+before (GUASM design failures, section 25). The whole-circuit run allows
+25 ps steps at a relative tolerance of 2e-3, which gives the read counts of
+a 10 ps run at the default tolerance at every corner in just over half its
+time (GUASM design failures, section 20). Each bench's time-out is about
+three times the longest run seen here.
 
-The architecture's budgets (section 7) are set for a job on two cores: 5
-minutes a corner for the whole circuit, 100 s for a nominal model run, 5
-minutes for the flow bench, 25 minutes for the job (15 on 8 cores). Every
-run above the short ones exceeds its budget even on 8 cores, and the job
-was not timed on two cores. These stand on the open list with the figures
-above.
+The job misses its budgets on both machines: it needs about 120 min of
+CPU, which two cores cannot finish in 25 minutes. The whole circuit, the
+model bench, the flow and the header offset runs hold most of it, and each
+run over its budget stands on the open list with its figure.
 
 ## 6. Repository
 
