@@ -108,9 +108,12 @@ That run took 4 min 52 s of wall time on 8 threads (16.9 min of CPU), within
 the 5 minutes aimed at. In the CI run, whose machine also ran other work,
 the flow bench took 18.5 min.
 
-The planted faults (ring load unit, header width, Gray decode and the
-core's contact spacing) are each caught by the check they aim at, in the
-same CI run.
+The planted faults are each caught by the check they aim at, in the same
+CI run: the header width by header_offset_nominal at every corner, the Gray
+decode by the logic bench, and in the drawn core's configuration the
+contact spacing by DRC and the ring load unit by core_frequency. The ring
+load fault is caught at tt and ss_cold only, because at ff_hot the loaded
+ring still runs at 227 to 400 MHz, inside the row.
 
 The ring spans 236.3 to 595.8 MHz at the extremes, margins of 7.4% to
 220 MHz and 9.1% to 650 MHz.
