@@ -134,8 +134,10 @@ Every up-shifter powers up in its off state, so with the clean domain absent
 both headers stay off and the ring stays stopped (powerup rows). With the
 clean domain absent while VDD1 is at 1.98 V and VSS1 is 100 mV above vss,
 each up-shifter's power-up pull PMOS (gate at vdd) holds 2.08 V across its
-oxide, 0.1 V more than the sensed maximum of 1.98 V that the design holds
-to elsewhere.
+oxide. With the clean domain up and VSS1 100 mV above vss, devices that join
+a sensed rail to the clean domain hold up to 2.08 V in every state. A header
+that turns off lifts VR above its rail, and VR floats there while the ring is
+stopped, so devices on VR can then hold more.
 
 4. Specification
 ================
@@ -189,7 +191,7 @@ their extracted layouts) or from the logic alone.
      - model (model bench)
    * - noise: estimate at a 4 us window
      - at most 0.5 mV rms
-     - 0.030 mV rms (tt); ss_cold 0.021
+     - 0.069 mV rms (tt); ss_cold 0.066
      - extracted ring, schematic held stage (noise bench)
    * - active_current: from VDD1, tt, 1.80 V
      - at most 150 uA

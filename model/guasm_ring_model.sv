@@ -16,9 +16,10 @@
 // V is the sensed rail of the selected header m over VSS1 (vdd1 for PA, the
 // VCAL pin for PB). Each header has its own curve, because the two rails
 // reach VR through different source impedances and VR's ripple differs.
-// The defaults are the fit that model/bench.py made to the extracted core
-// at tt (1.80 V, 27 C). Every other corner, and every mismatch sample,
-// overrides them with its own fit.
+// The defaults are a fit to the extracted core at tt (1.80 V, 27 C), and
+// only the logic bench uses them. The model bench replaces them at every
+// corner, tt included, and for every mismatch sample, with that run's own
+// fit, so its model_agreement judges that fit and not these defaults.
 
 `timescale 1ps/1fs
 

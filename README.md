@@ -166,9 +166,12 @@ n-well tub, with the five MIM loads over it.
 VCAL must stay 1.62 to 1.98 V above VSS1 whenever VDD1 is up, because PB's
 well and gate driver are on VCAL. With the clean domain absent while VDD1
 is at 1.98 V and VSS1 is 100 mV above vss, each up-shifter's power-up pull
-PMOS (gate at vdd) holds 2.08 V across its oxide, 0.1 V more than the
-sensed maximum of 1.98 V that the design holds to elsewhere. The headers stay off in that case
-(powerup rows at ff_hot).
+PMOS (gate at vdd) holds 2.08 V across its oxide. The headers stay off in
+that case (powerup rows at ff_hot). With the clean domain up and VSS1
+100 mV above vss, devices that join a sensed rail to the clean domain hold
+up to 2.08 V in every state. A header that turns off lifts VR above its
+rail, and VR floats there while the ring is stopped, so devices on VR can
+then hold more.
 
 ## 3. Sign-off
 
